@@ -1,0 +1,88 @@
+* detector  trip point of the duty-cycle detector over its input duty
+.param voff=0
+.param cm={vdd-1.05}
+.param amp=0.2
+
+* Supplies and the 100 uA bias input
+Vvcc vcc 0 {vdd}
+Vvdd vdd 0 {vdd_cmos}
+Iref vcc bias 100u
+
+* Clock phases, a 20 GHz sine with a differential offset behind the final follower's impedance
+* The second sine cancels the first with a 100 ps decay, so the amplitude rises smoothly from the
+* operating point and leaves no start-up step in the filter.
+Vcmp sp1 0 dc {cm+voff/2}
+Vsinp sp2 sp1 sin(0 {amp} 20g 0 0 0)
+Vrampp sp sp2 sin(0 {-amp} 20g 0 1e10 0)
+Vcmn sn1 0 dc {cm-voff/2}
+Vsinn sn2 sn1 sin(0 {-amp} 20g 0 0 0)
+Vrampn sn sn2 sin(0 {amp} 20g 0 1e10 0)
+Rsp sp clk_selp 10
+Rsn sn clk_seln 10
+
+* Calibration clock, high at start, comparator fires at 0.75 ns
+Vck ckin 0 pulse({vdd_cmos} 0 0.75n 50p 50p 0.75n 1.6n)
+Rck ckin cal_clk 50
+
+XDUT clk_selp clk_seln cal_clk cmp vcc vdd 0 bias detector
+
+* Logic input as load
+XLN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+.save v(cmp) v(vdd) v(xdut.mp) v(xdut.mn) v(xdut.ck) v(xdut.o1) v(xdut.o2)
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set lo = -0.015
+set hi = 0.015
+set gmax = 0
+set ok = 1
+
+* Check both ends of the bracket, then bisect 11 times
+foreach side -1 1 0 0 0 0 0 0 0 0 0 0 0
+  if $side = 0
+    let voff = ($lo + $hi)/2
+  else
+    let voff = $side*0.015
+  end
+  alterparam voff = $&voff
+  reset
+  tran 2p 1.6n 0 2.5p
+  meas tran cmpval find v(cmp) at=1.5n
+  meas tran vddval find v(vdd) at=1.5n
+  let decision = cmpval gt vddval/2
+  let peak = vecmax(v(xdut.mp))
+  if vecmax(v(xdut.mn)) gt peak
+    let peak = vecmax(v(xdut.mn))
+  end
+  if peak gt $gmax
+    set gmax = "$&peak"
+  end
+  if $side = 0
+    if decision
+      set hi = "$&voff"
+    else
+      set lo = "$&voff"
+    end
+  else
+    let wanted = $side gt 0
+    if decision ne wanted
+      set ok = 0
+    end
+  end
+  echo "voff $&voff cmp $&cmpval"
+end
+
+let trip = ($lo + $hi)/2
+let ratio = trip/0.4
+let offset = 100*atan(ratio/sqrt(1 - ratio*ratio))/pi
+echo "sa_gate_max_v = $gmax"
+if $ok > 0
+  echo "offset_pct = $&offset"
+else
+  echo "trip point outside the bracket"
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+whole circuit at 14.6875 GHz, clock offset set by the rows
+.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=8n logic_delay=130p
+.include benches/stim/dac_14g.inc
+.include benches/circuit.inc
+.option method=gear reltol=1e-4
+.tran 0.5p 31.3n 0 1p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln) v(vcc) i(vvcc) v(vdd) i(vvdd) v(cal_clk) v(cmp) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata image.txt v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln) v(vcc) i(vvcc) v(vdd) i(vvdd) v(cal_clk) v(cmp) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

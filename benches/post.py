@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches from their waveforms."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from hoimux import duty, logic, spectrum  # noqa: E402
+from hoimux.waveform import WaveformError, load  # noqa: E402
+
+UNTRIMMED = (4.0e-9, 7.2e-9)
+TRIMMED = (28.0e-9, 31.2e-9)
+RELEASE = 8.0e-9
+TONE_BINS = {"whole": 3, "image": 47}
+IMAGE_BIN = 17
+SUPPLIES = (("v(vcc)", "i(vvcc)"), ("v(vdd)", "i(vvdd)"))
+
+
+def record(wave, window, tone_bin, rising):
+    """Slot samples of one record at the best output delay."""
+    start, stop = window
+    origin = spectrum.grid_origin(rising[(rising >= start) & (rising <= stop)])
+    output = wave["v(outp)"] - wave["v(outn)"]
+    delay, sinad, samples = spectrum.best_delay(wave.time, output, origin, start, tone_bin)
+    return delay, sinad, samples
+
+
+def measure(bench, folder):
+    wave = load(folder / f"{bench}.txt", required=["v(outp)", "v(outn)", "v(xdut.clk_selp)", "v(xdut.clk_seln)",
+                                                   "v(cal_clk)", "v(done)", "v(vdd)"])
+    wave.covers(UNTRIMMED[0], TRIMMED[1] + 2 * spectrum.SLOT)
+    tone = TONE_BINS[bench]
+
+    # Find clock crossings at the quad
+    rising, falling = duty.crossings(wave.time, wave["v(xdut.clk_selp)"] - wave["v(xdut.clk_seln)"])
+    figures = {}
+    for suffix, window in (("_uncal", UNTRIMMED), ("", TRIMMED)):
+        delay, sinad, samples = record(wave, window, tone, rising)
+        figures[f"duty{suffix}_signed_pct"] = duty.duty_pct(rising, falling, *window) - 50.0
+        figures[f"output_delay{suffix}_ps"] = delay * 1e12
+        if bench == "whole":
+            figures[f"enob_937m{suffix}"] = spectrum.enob(sinad)
+            figures[f"swing{suffix}_mvppd"] = 2e3 * spectrum.amplitude(samples, tone)
+        else:
+            figures[f"image_rejection{suffix}_db"] = spectrum.rejection_db(samples, tone, IMAGE_BIN)
+            figures[f"sinad{suffix}_db"] = sinad
+
+    # Duty residual and settling after reset release
+    figures["duty_residual_pct"] = abs(figures["duty_signed_pct"])
+    figures["duty_uncal_pct"] = abs(figures["duty_uncal_signed_pct"])
+    figures["cal_settle_ns"] = duty.settling_ns(rising, falling, RELEASE, TRIMMED[1], 50.0 + figures["duty_signed_pct"])
+
+    # Read the trim code and the clock-to-trim latency of the logic
+    threshold = wave["v(vdd)"][-1] / 2
+    bits = [wave[f"v(trim{bit})"] for bit in range(5, -1, -1)]
+    figures["trim_code_uncal"] = logic.code_at(wave.time, bits, threshold, UNTRIMMED[1])
+    figures["trim_code"] = logic.code_at(wave.time, bits, threshold, TRIMMED[1])
+    figures["cal_done"] = int(np.interp(TRIMMED[0], wave.time, wave["v(done)"]) > threshold)
+    figures["clock_to_trim_ns"] = logic.clock_to_output_ns(wave.time, wave["v(cal_clk)"], bits, threshold, RELEASE)
+
+    # Average supply power over the trimmed record
+    if bench == "whole":
+        inside = (wave.time >= TRIMMED[0]) & (wave.time <= TRIMMED[1])
+        total = np.zeros(inside.sum())
+        for voltage, current in SUPPLIES:
+            total += -wave[voltage][inside] * wave[current][inside]
+        figures["power_mw"] = 1e3 * np.trapezoid(total, wave.time[inside]) / (wave.time[inside][-1] - wave.time[inside][0])
+    return figures
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in TONE_BINS:
+        sys.exit("usage: post.py whole|image")
+    bench = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"measuring {bench} in {folder}", file=sys.stderr)
+    try:
+        figures = measure(bench, folder)
+    except WaveformError as error:
+        sys.exit(f"post.py {bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

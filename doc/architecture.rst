@@ -1,0 +1,195 @@
+Architecture
+============
+
+hoimux interleaves two 8-bit 20 GS/s DACs into one 40 GS/s output on IHP SG13G2. Each DAC drives an
+emitter-degenerated transadmittance stage (TAS). A current-switch quad, clocked at 20 GHz, steers the
+current of TAS1 to the output common-base stage (CBS) while ``clk_selp`` is high and to a dummy CBS
+while it is low, and TAS2 the other way round. The output CBS collectors drive the two 50 ohm lines,
+back-terminated on chip by 50 ohm rsil resistors to ``vcc``. Any duty-cycle error at the quad leaves a
+residue of the image at f_clk - f_l, so a duty-cycle detector watches the final clock, and a
+successive-approximation search sets a 6-bit trim DAC at start-up. The trim DAC injects a differential
+current into taps of the stage-1 loads of the clock buffer.
+
+::
+
+   in1p/n --[TAS1]--+                        +--[out CBS]-- outp/outn -- 50 ohm lines
+                    +--[selector quad]-------+
+   in2p/n --[TAS2]--+        ^               +--[dummy CBS]-- rsil dummy loads
+                             | clk_selp/n (balanced taps)
+   clkp/n --[CML 1 + EF]--[CML 2]--[CML 3]--[final EF]------------+
+                ^ trim current (stage-1 load taps)                |
+       [6-bit trim DAC] <-- trim[5:0] -- [SAR logic] <-- cmp -- [duty-cycle detector]
+                                              ^ cal_clk 625 MHz, rst_n
+
+Cells
+-----
+
+Every cell is one hand-written SPICE subcircuit in ``spice/``. The drawn core is a leaf, so its layout
+replaces exactly the devices that it draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+   * - ``tas`` (two)
+     - rsil 50 ohm input termination per side to ``vcm``, npn13G2 pair (Nx=10), 26.8 ohm rppd
+       degeneration to ground per side, no tail source (pseudo-differential), 9 mA per side
+     - ``inp inn vcm outp outn vcc gnd``
+   * - ``core`` (drawn later)
+     - selector quad (8 npn13G2, Nx=8), output CBS pair, dummy CBS pair, final emitter followers (two
+       Nx=6 instances per side, 15 mA per side), 4 ohm rsil clock taps to the quad bases
+     - ``clkp clkn clk_selp clk_seln ef_sinkp ef_sinkn i1p i1n i2p i2n vcasc outp outn dump_p dump_n
+       vcc gnd``
+   * - ``clkbuf``
+     - rsil 50 ohm input termination per side to ``vcmc``; stage 1 (4 mA, 100 ohm rppd emitter
+       degeneration per side, 100 ohm loads split 44 + 56 ohm, the trim taps ``trimp``/``trimn`` at
+       the 44 ohm point) with 2 mA followers; stage 2 (6 mA, 70 ohm loads under a shared 75 ohm
+       resistor that drops them 0.45 V below ``vcc``), driving stage 3 directly; stage 3 (10 mA, 50 ohm
+       loads); stage-3 common-mode control; sg13_hv NMOS tails and sinks, including the 15 mA sinks of
+       the final followers behind 41 ohm; a 1 mA copy of the 100 uA bias that charges the sink gate line
+     - ``inp inn vcmc trimp trimn outp outn ef_sinkp ef_sinkn vcc gnd bias``
+   * - ``trimdac``
+     - 6-bit binary-weighted current DAC: sg13_lv unit sources of 8.3 uA, sg13_lv switch pairs, two
+       sg13_hv cascodes, sg13_lv drivers on ``vdd``; 8 always-on units per output (9 on ``outn``) so
+       that code 100000 gives zero differential current
+     - ``trim5 trim4 trim3 trim2 trim1 trim0 outp outn vcc vdd gnd bias``
+   * - ``detector``
+     - two-pole RC low-pass (rppd, cap_cmim) on each final clock phase, cascoded npn13G2
+       preamplifier (32 instances per input, common-centroid), 8-instance emitter followers, a
+       resistive divider by five into the 1.2 V domain, a PMOS StrongARM (sg13_lv, 4 um² inputs), a NOR
+       latch and clock inverters
+     - ``clk_selp clk_seln cal_clk cmp vcc vdd gnd bias``
+   * - ``bias``
+     - 100 uA reference mirror, 100 uA sources into each ``bias`` pin, TAS replica and follower for
+       ``vcm``, rppd dividers and a follower for ``vcmc`` and ``vcasc``
+     - ``iref vcm vcmc vcasc ib_clk ib_dac ib_det vcc vdd gnd``
+   * - ``hoimux`` (top)
+     - instances, 50 ohm rsil back termination, 25 ohm rsil dummy loads, estimated wire loads between
+       cells
+     - see below
+
+The calibration logic ``hoimux_cal`` (SystemVerilog) takes ``clk rst_n cmp`` and gives ``trim[5:0]
+done``. In a bench it joins ngspice through ``d_cosim`` and Verilator, behind a wrapper with one input
+vector and one output vector, with every bridge set explicitly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top port
+     - Direction
+     - Level
+     - Use
+   * - ``vcc``, ``vdd``, ``gnd``
+     - supply
+     - 3.3 V, 1.2 V, 0
+     - analog rail, CMOS rail, ground and substrate
+   * - ``iref``
+     - in
+     - 100 uA
+     - bench reference current into the pin
+   * - ``in1p in1n in2p in2n``
+     - in
+     - 0.7 Vppd full scale at the pins
+     - DAC1 and DAC2, 50 ohm per side on chip
+   * - ``vcm``, ``vcmc``
+     - out
+     - about 1.1 V and ``vcc`` - 1.0 V
+     - termination taps, which the DC-coupled bench sources follow
+   * - ``clkp clkn``
+     - in
+     - 0.6 Vppd at the pins, 20 GHz
+     - clock, 50 ohm per side on chip
+   * - ``outp outn``
+     - out
+     - 0.4 Vppd minimum
+     - 40 GS/s output into 50 ohm per side to ``vcc``
+   * - ``cal_clk``, ``trim5`` to ``trim0``, ``cmp``
+     - CMOS
+     - 1.2 V
+     - calibration clock, trim code in, comparator decision out (1: clock high for more than half
+       the period)
+
+Trim
+----
+
+A 15 mV input clock offset on the 0.6 Vppd sine is a 1.6% duty error. The trim current is added where
+the clock is still linear: stage 1 is degenerated by 100 ohm per side, so its output is the clock plus
+a DC offset, and the trim current, which enters the 44 ohm taps at the top of the stage-1 loads, cancels
+exactly that offset. Everything after the taps (stage-1 followers, stages 2 and 3, the final followers
+and the quad load) is an odd-symmetric chain, so the mean of ``clk_selp - clk_seln``, which the detector
+nulls, and the zero-crossing duty vanish together. Injecting at the stage-2 loads instead, after two
+limiting stages, left 0.10 to 0.22% of duty between the two nulls, because the limited clock offset and
+the injected DC are weighed differently by the partly switching stage 3.
+
+The DAC covers at least +/-3% of duty at every corner with a step of 0.10 to 0.14%. It is offset binary:
+code 100000 (the reset code) is the untrimmed state, and a higher code lowers the duty of
+``clk_selp - clk_seln``.
+
+Levels and junction limits
+--------------------------
+
+The signal path stacks four junction levels on 3.135 V. The limits below hold at the signal extremes at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Limit
+   * - conducting npn13G2 driven from a low impedance
+     - VCE at most 1.8 V
+   * - off npn13G2 driven from a low impedance (CML, quad)
+     - VCE at most 2.0 V
+   * - npn13G2 with a high-impedance base (mirrors, sinks)
+     - VCE at most 1.4 V, else an sg13_hv NMOS sink
+   * - any npn13G2
+     - base-collector forward bias at most 0.4 V
+   * - sg13_lv gates
+     - at most ``vdd``, also during the supply ramp and with ``iref`` absent
+
+The final clock's high level is lowered at the fast corner only, by a common-mode current into the
+stage-3 loads, set by the difference between ``vcc`` and a replica of the TAS stack (three VBE plus
+I*Re plus a margin). The clock high at the quad bases is about 2.23, 2.31 and 2.41 V at the slow,
+typical and fast corners, with 0.2 V peak per phase.
+
+Current and power
+-----------------
+
+At the typical corner: TAS 2 x 18 mA, clock buffer about 56 mA (stages 4, 6 and 10 mA, stage-1
+followers 2 x 2 mA, final followers 2 x 15 mA, bias copy 2 mA), stage-3 common-mode current a few mA,
+bias, trim DAC and detector about 12 mA. The total is near 110 mA from 3.3 V, about 360 mW with the
+output terminations, against the specification's 480 mW.
+
+Detector and calibration timing
+-------------------------------
+
+The detector's filter poles are near 1.1 GHz and its preamplifier pole near 6 GHz. The comparator
+fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge; with the clock-to-trim
+latency budgeted at 0.15 ns the filter has 0.65 ns to settle. The search makes seven decisions with
+steps of 16, 8, 4, 2, 2 and 1 and a final rounding decision, which recovers an early error of up to two
+codes. Two cycles of reset synchronisation, seven decisions and one cycle to raise ``done`` take 10
+cycles, 16.0 ns, against the specification's 20 ns. The comparator's latch and the code register
+together form the synchroniser of ``cmp``. Because 20 GHz is exactly 32 times 625 MHz, the residual
+ripple is sampled at one phase and acts as a fixed offset.
+
+Duty-cycle budget after calibration, against 0.6%: trim step 0.07%, ripple and settling at the decision
+0.10%, difference between the filtered null and the zero-crossing duty 0.01%, detector offset at
+3 sigma 0.20%, margin 0.22%.
+
+Benches
+-------
+
+A whole-circuit bench ramps the supplies in 1 ns, holds ``rst_n`` low until 8 ns, records the
+untrimmed figures from 4.0 to 7.2 ns, releases reset, and records the trimmed figures from 28.0 to
+31.2 ns. Each DAC is an 8-bit NRZ source at 20 GS/s with 10 ps edges behind 50 ohm per side, DAC2 25 ps
+after DAC1. The clock is a 0.6 Vppd sine behind 50 ohm per side with its offset added differentially.
+``cal_clk`` is a 625 MHz CMOS clock with 50 ps edges. Each of the 128 coherent samples at 40 GS/s is the
+mean of the differential output over its 25 ps slot, on a uniform grid locked to the rising clock
+crossings at the quad and shifted by the output delay that gives the highest SINAD (1 ps steps over one
+slot). SINAD is taken over bins 1 to 64. Duty comes from the differential zero crossings of
+``clk_selp - clk_seln``.
+
+No block has a feedback amplifier or a self-biased start-up: every bias comes from ``iref`` through
+mirrors or from resistor dividers on ``vcc``, and the only loop is the calibration.

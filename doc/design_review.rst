@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only
+the specification, the plan and the locked limits. They worked by hand calculation and by replaying
+idealised waveforms and the search in Python; no circuit was simulated in that review. A second reading
+of the plan and the specification found two more cases (S1 and S2), also without simulation. Each row
+below gives the failing case, its severity, the fix that the design carries and the test or run that
+covers it. "Open" means the case still fails or the covering part is not built yet, and the row is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - With the XSPICE bridge defaults (1 V and 2 V thresholds, 1 ns delays) a 1.2 V ``cal_clk``
+       never crosses 2 V, and each decision judges a code from two or three edges earlier.
+     - blocker
+     - Every bridge and the ``d_cosim`` delay are set in the whole-circuit benches: thresholds at
+       ``vdd_cmos``/2, output high ``vdd_cmos``, 1 ps input delays, 20 ps output edges.
+     - ``whole`` and ``image`` print ``clock_to_trim_ns``; rows ``duty_residual`` and ``cal_settle``.
+       The planted logic fault with one extra cycle of latency is open.
+   * - R2
+     - Trim injected at the stage-3 output adds DC to the node that the detector averages, leaving
+       0.71% of duty at +15 mV of clock offset.
+     - blocker
+     - The trim current enters the stage-2 loads, at the input of the final stage.
+     - ``clockchain`` prints the detector null against the crossing null. Open: the two differ by
+       more than the 0.05% of the duty budget (see the clock buffer notes).
+   * - R3
+     - Point samples do not see the duty image, so the image row would pass with no calibration.
+     - blocker
+     - Each sample is the mean of the output over its 25 ps slot, on a grid locked to the quad clock
+       crossings plus the best output delay.
+     - ``tests/test_spectrum.py`` at 51.6%, 50.3% and 48.4% duty, and a point-sample case that
+       misses the image; ``image`` prints the untrimmed rejection beside the trimmed one.
+   * - R4
+     - One preamplifier pair has a 3-sigma offset of 0.89% of duty from the npn13G2 area spread.
+     - blocker
+     - At least 32 separate npn13G2 instances per preamplifier input, level-shift followers of at
+       least 8 instances, StrongARM input devices of at least 4 um².
+     - Row ``detector_offset``, 30 mismatch samples at each corner.
+   * - R5
+     - With the clock level at VCC - VBE the TAS is over 1.8 V VCE at the fast corner and forward
+       biased by 0.38 V at the slow corner.
+     - blocker
+     - A replica-driven common-mode current into the stage-3 loads lowers the clock level at the
+       fast corner only.
+     - ``sigpath`` and ``clockchain`` print the junction extremes of their devices at each corner.
+       The junction printout of the whole circuit is open.
+   * - R6
+     - Sinks under the final followers sit over BVCEO with a high-impedance base.
+     - major
+     - Every tail and follower sink of the clock buffer is an sg13_hv NMOS.
+     - ``clockchain`` prints the high-impedance-base VCE.
+   * - R7
+     - Off devices in CML stages sit at 2 VBE, over BVCEO.
+     - major
+     - The limit for an off device with a low-impedance base is 2.0 V (BVCBO).
+     - ``clockchain`` prints the off VCE.
+   * - R8
+     - StrongARM gates referred to the 3.3 V rail reach 2.4 to 2.7 V with ``iref`` absent.
+     - major
+     - The level shift ends in the 1.2 V domain with series resistors and a clamp below ``vdd``.
+     - ``detector`` prints ``sa_gate_max_v``; ``detstart`` (see S2).
+   * - R9
+     - A two-pole ladder at 1.1 GHz leaves part of a 16-code jump after 0.75 ns, so a plain 6-step
+       search ends 1.4 to 4.4 codes off.
+     - major
+     - Seven decisions with one redundant step of 2, 10 cycles of ``cal_clk`` in all.
+     - ``make rtl-test`` replays the search with a wrong decision near the null; rows
+       ``cal_settle`` and ``duty_residual``.
+   * - R10
+     - A final follower at 8 mA cuts off on every falling edge.
+     - major
+     - 15 mA per side.
+     - ``sigpath`` and ``clockchain`` print the final follower's lowest current.
+   * - R11
+     - The slow-corner swing was overstated.
+     - minor
+     - Swing recomputed with temperature coefficients.
+     - Row ``swing``.
+   * - R12
+     - The detector offset was planned at the typical corner only.
+     - minor
+     - 30 samples at each of the three corners.
+     - Row ``detector_offset``.
+   * - S1
+     - The filter gets 0.65 ns only if the clock-to-trim latency is at most 0.15 ns. Bare RTL behind
+       10 ps bridges always meets that, while routed logic adds clock tree, register and buffer delay,
+       and nothing constrains the ``cmp`` input or the ``trim`` outputs in the flow.
+     - major
+     - The whole-circuit benches delay the cosimulated logic so that the clock-to-trim latency is
+       the budgeted 0.15 ns, and print it. The flow must constrain ``cmp`` as arriving half a
+       ``cal_clk`` period plus the comparator delay after the falling edge, and the ``trim`` outputs
+       to 0.15 ns after the rising edge at the slow corner.
+     - ``clock_to_trim_ns`` of ``whole`` and ``image``. The flow and its constraints are open.
+   * - S2
+     - With ``vcc`` up and ``iref`` absent the preamplifier and level-shift currents are zero, so
+       the followers could pull the StrongARM gates to about 2.5 V, and no planned bench ran that
+       state.
+     - major
+     - Series resistors and clamps hold the StrongARM gates below ``vdd`` whatever the bias.
+     - ``detstart`` runs both supply orders with ``iref`` absent and prints ``lv_gate_margin_v``,
+       held to zero or more by the project row ``detector_startup_gate``.

@@ -1,0 +1,83 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from synthetic import codes, interleaved
+
+print("post-processing tests: figures of the whole and image benches")
+
+POST = Path(__file__).resolve().parent.parent / "benches" / "post.py"
+
+
+def write_run(folder, bench, tone_bin, duty, swing_v):
+    samples = codes(tone_bin) * swing_v / 2
+    time, output, clock = interleaved(samples, duty=duty, start=50e-12, repeats=10, step=0.25e-12)
+    with open(folder / f"{bench}.txt", "w") as handle:
+        handle.write(" time v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln) v(vcc) i(vvcc) v(vdd) i(vvdd)"
+                     " v(cal_clk) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)\n")
+        # Calibration clock at 625 MHz, and code 100000 moving to 010110 with 0.12 ns latency at 10.12 ns
+        cal_clock = np.where((time - 0.4e-9) % 1.6e-9 < 0.8e-9, 1.2, 0.0)
+        moved = time > 10.12e-9
+        bits = [np.where(moved, 0.0, 1.2), np.where(moved, 1.2, 0.0), np.zeros_like(time),
+                np.where(moved, 1.2, 0.0), np.where(moved, 1.2, 0.0), np.zeros_like(time)]
+        done = np.where(time > 20e-9, 1.2, 0.0)
+        for row in zip(time, 3.0 + output / 2, 3.0 - output / 2, 2.3 + clock / 2, 2.3 - clock / 2,
+                       cal_clock, done, *bits):
+            values = [f"{value:.10e}" for value in row]
+            handle.write(" ".join(values[:5]) + " 3.3 -0.1 1.2 -0.002 " + " ".join(values[5:]) + "\n")
+
+
+def run(folder, bench):
+    result = subprocess.run([sys.executable, str(POST), bench], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def test_whole_figures(tmp_path):
+    write_run(tmp_path, "whole", 3, 0.5, 0.5)
+    code, figures, _ = run(tmp_path, "whole")
+    print(figures)
+    assert code == 0
+    # The best output delay may average some quantization noise away, never add to it
+    assert 7.7 < figures["enob_937m"] < 8.7
+    assert figures["enob_937m"] >= figures["enob_937m_uncal"] - 0.3
+    assert figures["swing_mvppd"] == pytest.approx(500, rel=0.01)
+    assert figures["power_mw"] == pytest.approx(332.4, rel=1e-3)
+    assert figures["duty_residual_pct"] < 0.01
+    assert figures["trim_code_uncal"] == 32 and figures["trim_code"] == 22
+    assert figures["cal_done"] == 1
+    assert figures["clock_to_trim_ns"] == pytest.approx(0.12, abs=0.002)
+
+
+def test_image_figures(tmp_path):
+    write_run(tmp_path, "image", 47, 0.503, 0.5)
+    code, figures, _ = run(tmp_path, "image")
+    print(figures)
+    assert code == 0
+    assert figures["duty_residual_pct"] == pytest.approx(0.3, abs=0.01)
+    assert figures["image_rejection_db"] == pytest.approx(44.9, abs=1.0)
+    assert figures["cal_settle_ns"] == pytest.approx(1.6, abs=0.05)
+
+
+def test_missing_waveform_fails(tmp_path):
+    code, figures, error = run(tmp_path, "whole")
+    assert code != 0 and not figures
+    assert "no such waveform file" in error
+
+
+def test_truncated_waveform_fails(tmp_path):
+    write_run(tmp_path, "image", 47, 0.5, 0.5)
+    path = tmp_path / "image.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    code, figures, error = run(tmp_path, "image")
+    assert code != 0 and not figures
+    assert "spans" in error
