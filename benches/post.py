@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from hoimux import duty, logic, spectrum  # noqa: E402
+from hoimux import duty, junction, logic, spectrum  # noqa: E402
 from hoimux.waveform import WaveformError, load  # noqa: E402
 
 UNTRIMMED = (4.0e-9, 7.2e-9)
@@ -69,6 +69,14 @@ def measure(bench, folder):
         for voltage, current in SUPPLIES:
             total += -wave[voltage][inside] * wave[current][inside]
         figures["power_mw"] = 1e3 * np.trapezoid(total, wave.time[inside]) / (wave.time[inside][-1] - wave.time[inside][0])
+
+        # Worst junction of each level, from the lines that the deck printed
+        log = folder / "run.log"
+        if not log.is_file():
+            raise WaveformError(f"{log}: no run log with junction lines")
+        for name, (value, device) in junction.extremes(junction.parse(log.read_text().splitlines())).items():
+            figures[f"junction_{name}_max_v"] = value
+            print(f"worst {name}: {value:.3f} V at {device}", file=sys.stderr)
     return figures
 
 

@@ -31,6 +31,11 @@ def write_run(folder, bench, tone_bin, duty, swing_v):
             handle.write(" ".join(values[:5]) + " 3.3 -0.1 1.2 -0.002 " + " ".join(values[5:]) + "\n")
 
 
+def write_log(folder):
+    (folder / "run.log").write_text("junction switch xdut.xcore.xq1 1.01 1.05 0.12\n"
+                                    "junction highz xdut.xclkbuf.xqcf 0.87 1.03 0.31\n")
+
+
 def run(folder, bench):
     result = subprocess.run([sys.executable, str(POST), bench], env={**os.environ, "SIGNOFF_DIR": str(folder)},
                             capture_output=True, text=True)
@@ -43,6 +48,7 @@ def run(folder, bench):
 
 def test_whole_figures(tmp_path):
     write_run(tmp_path, "whole", 3, 0.5, 0.5)
+    write_log(tmp_path)
     code, figures, _ = run(tmp_path, "whole")
     print(figures)
     assert code == 0
@@ -55,6 +61,15 @@ def test_whole_figures(tmp_path):
     assert figures["trim_code_uncal"] == 32 and figures["trim_code"] == 22
     assert figures["cal_done"] == 1
     assert figures["clock_to_trim_ns"] == pytest.approx(0.12, abs=0.002)
+    assert figures["junction_vbc_forward_max_v"] == 0.31
+    assert figures["junction_vce_off_max_v"] == 1.05
+
+
+def test_whole_without_junction_lines_fails(tmp_path):
+    write_run(tmp_path, "whole", 3, 0.5, 0.5)
+    code, figures, error = run(tmp_path, "whole")
+    assert code != 0 and not figures
+    assert "run log" in error
 
 
 def test_image_figures(tmp_path):

@@ -1,0 +1,65 @@
+# hoimux
+
+hoimux is a 2:1 analog multiplexer on IHP SG13G2 for the transmit path of an optical link. It
+interleaves two 8-bit 20 GS/s DACs into one 40 GS/s output line, and a duty-cycle calibration runs by
+itself at start-up: a detector watches the 20 GHz selector clock, and a successive-approximation
+search sets a 6-bit trim DAC in the clock buffer until the clock's duty cycle is 50%.
+
+```
+ in1p/n --[TAS1]--+                        +--[out CBS]-- outp/outn -- 50 ohm lines
+                  +--[selector quad]-------+
+ in2p/n --[TAS2]--+        ^               +--[dummy CBS]-- rsil dummy loads
+                           | clk_selp/n
+ clkp/n --[CML 1 + EF]--[CML 2]--[CML 3]--[final EF]------------+
+              ^ trim current                                    |
+     [6-bit trim DAC] <-- trim[5:0] -- [SAR logic] <-- cmp -- [duty-cycle detector]
+                                            ^ cal_clk 625 MHz, rst_n
+```
+
+Every analog block is a hand-written SPICE subcircuit in `spice/` (npn13G2, SG13G2 MOS and SG13G2
+passives), the calibration logic is SystemVerilog in `rtl/`, and the measurements are a small Python
+package in `python/hoimux/`. The design is described in `doc/architecture.rst`, and the review of that
+plan in `doc/design_review.rst`.
+
+## Results
+
+Every figure below was made by `signoff sim signoff/hoimux.toml BENCH --corner CORNER` on the
+schematic (no block is drawn yet), with the run named in the last column. "Untrimmed" is the same run
+before the reset release.
+
+RESULTS_TABLE
+
+What the specification asks for and is not met or not built yet is listed in `signoff/pending`, which
+CI prints.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and does not contain. It runs the
+benches in `benches/` at the corners and mismatch samples that the locked limits in
+`signoff/hoimux.limits.toml` name, and holds each figure to the specification. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Using it
+
+You need the tools of this machine (ngspice 45, Verilator, Icarus Verilog, `signoff`) and Python 3
+with numpy and scipy. Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the cosimulation library of the calibration logic and runs the whole circuit at the typical corner, printing its figures (about 5 minutes) |
+| `make test` | runs what CI runs: the measurement tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
+
+`make pytest` and `make rtl-test` run the two test suites alone. While you design, run one bench at
+one corner with `signoff sim signoff/hoimux.toml BENCH --corner typical`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file: `tas`, `core`, `clkbuf`, `trimdac`, `detector`, `bias` and the top `hoimux` |
+| `rtl/` | the calibration search `hoimux_cal`, its `d_cosim` wrapper and its Icarus testbench |
+| `benches/` | ngspice decks, the post script that measures their waveforms, and the generators of the DAC stimuli and of the junction printout |
+| `python/hoimux/` | slot-averaged spectra, duty cycle, settling, logic timing and junction extremes |
+| `tests/` | tests of the measurements on synthetic waveforms whose answers are known |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the architecture, the design review, the CPU times and a note for each design failure |
