@@ -30,7 +30,7 @@ XDUT clk_selp clk_seln cal_clk cmp vcc vdd 0 bias detector
 XLN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-.save v(cmp) v(vdd) v(xdut.mp) v(xdut.mn) v(xdut.ck) v(xdut.o1) v(xdut.o2)
+.save v(cmp) v(vdd) v(xdut.mp) v(xdut.mn)
 .options method=gear reltol=1e-4
 
 .control

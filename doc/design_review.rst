@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only
 the specification, the plan and the locked limits. They worked by hand calculation and by replaying
 idealised waveforms and the search in Python; no circuit was simulated in that review. A second reading
-of the plan and the specification found two more cases (S1 and S2), also without simulation. Each row
+of the plan and the specification found two more cases (S1 and S2), also without simulation. When the
+trim injection moved from the stage-2 loads to taps in the stage-1 loads of the clock buffer, the
+changed plan was reviewed again by a reviewer who read only the specification and the new plan; that
+review ran the kit's models in small ngspice decks of the clock chain, and its findings are T1 to T4. Each row
 below gives the failing case, its severity, the fix that the design carries and the test or run that
 covers it. "Open" means the case still fails or the covering part is not built yet, and the row is
 listed in ``signoff/pending``.
@@ -109,3 +112,30 @@ listed in ``signoff/pending``.
      - Series resistors and clamps hold the StrongARM gates below ``vdd`` whatever the bias.
      - ``detstart`` runs both supply orders with ``iref`` absent and prints ``lv_gate_margin_v``,
        held to zero or more by the project row ``detector_startup_gate``.
+   * - T1
+     - With 100 ohm of stage-1 degeneration the low-side stage-1 transistor still conducts 0.65 to
+       1.04 mA at the negative clock peak, at about 1.86 to 1.94 V VCE (typical and slow), over the
+       1.8 V limit for a conducting device. Without degeneration it was off, under the 2.0 V limit.
+     - major
+     - T1_FIX
+     - The junction printout of ``whole`` names the worst stage-1 device at each corner.
+   * - T2
+     - The chain's bandwidth shrinks the 20 GHz sine but not the DC trim, so one code moves the duty by
+       0.146% (typical) to 0.167% (slow), and the half-step residual at the slow corner is 0.083%
+       against the 0.07% line of the duty budget.
+     - minor
+     - T2_FIX
+     - ``clockchain`` prints the step at each corner; row ``duty_residual``.
+   * - T3
+     - Mismatch after the last limiting stage moves the detector null away from the crossing null: 1%
+       between the stage-3 loads gives -0.166% of duty, 2 mV of follower offset +0.136%, and the
+       budget has no line for it.
+     - minor
+     - T3_FIX
+     - ``clockchain`` run over 30 mismatch samples prints the 3-sigma null difference.
+   * - T4
+     - The steps 16, 8, 4, 2, 2 and 1 from code 32 can reach -1 and 65, and a wrapping 6-bit code turns
+       a null near either end into the largest error.
+     - minor
+     - Already handled: the logic clamps the code at 0 and 63.
+     - ``make rtl-test`` runs nulls at -3, 0.3, 62.6, 63.4 and 70 codes and every integer null.

@@ -1,0 +1,43 @@
+Detector comparator gate levels and speed
+=========================================
+
+What was seen
+-------------
+
+The first comparator was an NMOS StrongARM fed from a divider at 0.4 of the
+level-shift follower output (about 0.72 V). In ``detstart`` at the typical
+corner, with ``iref`` open and vcc ramped before vdd, its input gates rose
+to 1.18 V and its precharged outputs to 1.32 V, so ``lv_gate_margin_v``
+was -0.12 V.
+
+Cause
+-----
+
+With no bias current the preamplifier loads pull the followers up to
+vcc - VBE, and 0.4 of that is 1.01 V. The comparator's kickback then lifts
+the divider tap by another 0.17 V. The outputs, precharged to vdd, were
+pushed above it through the reset devices when the comparator clock rose.
+
+Fix
+---
+
+Attempt 1 changed to a PMOS-input StrongARM whose outputs reset low, fed
+from a divider at 0.2. With ``iref`` open the input gates now stay at
+0.59 V (typical), but the comparator was slow: 0.65 ns after the clock
+edge, a 1.9 mV input still left ``cmp`` between the rails.
+
+Attempt 2 used 16/0.25 um input devices (4 um² each, four times the drive
+of 4/1 um), removed the resets of the inner nodes, which only added
+kickback, and made the latch devices 4 um wide. A 1 mV input then
+resolves ``cmp`` 0.45 ns after the clock edge.
+
+Attempt 3 raised the divider to 0.28 with 2 um wide rppd, and gave the
+latch 0.2 um channels, to lower the comparator's share of the offset. A
+1 mV input now resolves ``cmp`` 0.59 ns after the clock edge (typical).
+
+With ``iref`` open, in either supply order, the input gates now reach
+0.74 V (typical), 0.67 V (slow) and 0.82 V (fast). The margin is still
+negative, by 45 mV (typical), 56 mV (slow) and 39 mV (fast), because the
+clock buffer outputs ``k1`` and ``ck`` overshoot the 1.2 V rail for a few
+picoseconds on every ``cal_clk`` edge, through the gate-drain capacitance
+of their own devices. This is not fixed yet.
