@@ -28,19 +28,15 @@ def test_diodes_set_no_vce_limit():
     assert worst["vce_off"][0] == 1.90
 
 
-def test_garbled_line_fails():
+@pytest.mark.parametrize("line", [
+    "junction switch xdut.xq1 1.0 nan? 0.1",
+    "junction switch xdut.xq1 1.0 nan 0.1",
+    "junction other xdut.xq1 1.0 1.0 0.1",
+    "junction switch xdut.xq1 1.0 1.0",
+])
+def test_unreadable_line_fails(line):
     with pytest.raises(WaveformError):
-        junction.parse(["junction switch xdut.xq1 1.0 nan? 0.1"])
-
-
-def test_nan_fails():
-    with pytest.raises(WaveformError):
-        junction.parse(["junction switch xdut.xq1 1.0 nan 0.1"])
-
-
-def test_unknown_kind_fails():
-    with pytest.raises(WaveformError):
-        junction.parse(["junction other xdut.xq1 1.0 1.0 0.1"])
+        junction.parse([line])
 
 
 def test_missing_lines_fail():
