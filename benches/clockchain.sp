@@ -41,11 +41,17 @@ xwdetn clk_seln 0 cparasitic c=10f
 xwsinkp ef_sinkp 0 cparasitic c=10f
 xwsinkn ef_sinkn 0 cparasitic c=10f
 
-* detector input stand-in, one filter resistor per phase
-xdetp clk_selp detp 0 rppd w=1u l=10u
-xdetn clk_seln detn 0 rppd w=1u l=10u
-xcdetp detp 0 cap_cmim w=10u l=10u
-xcdetn detn 0 cap_cmim w=10u l=10u
+* detector input, its two-pole filter with a capacitor for the preamplifier bases
+* The 150 ohm first section loads the final followers at 20 GHz and shrinks the clock
+* that the trim offset is weighed against, so it is copied from the detector.
+xdetp1 clk_selp detp1 0 rppd w=4u l=2.05u
+xcdetp1 detp1 0 cap_cmim w=25.3u l=25.3u
+xdetp2 detp1 detp2 0 rppd w=2u l=3.45u
+xcdetp2 detp2 0 cap_cmim w=14.1u l=14.1u
+xdetn1 clk_seln detn1 0 rppd w=4u l=2.05u
+xcdetn1 detn1 0 cap_cmim w=25.3u l=25.3u
+xdetn2 detn1 detn2 0 rppd w=2u l=3.45u
+xcdetn2 detn2 0 cap_cmim w=14.1u l=14.1u
 
 * clock source, 0.6 Vppd at the pins
 vsinp sinp vcmc sin(0 0.3 20g)
@@ -87,13 +93,17 @@ vosn srcn sinn pwl(0 0 4200p 0 4220p 0 4800p 0 4820p 0 5400p 0 5420p 0 6000p 0 6
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(clkp) v(clkn) v(clk_selp) v(clk_seln) v(clk3p) v(clk3n) v(trimp) v(trimn) v(vcc)
+save v(vcmc) v(clkp) v(clkn) v(clk_selp) v(clk_seln) v(clk3p) v(clk3n) v(trimp) v(trimn) v(vcc)
 + v(xclkbuf.s1p) v(xclkbuf.s1n) v(xclkbuf.d1p) v(xclkbuf.d1n) v(xclkbuf.t1) v(xclkbuf.e1p) v(xclkbuf.e1n)
 + v(xclkbuf.s2p) v(xclkbuf.s2n) v(xclkbuf.t2) v(xclkbuf.t3)
 + v(xclkbuf.cmf) v(xclkbuf.cmx) v(xclkbuf.repn)
 + v(ib_clk) v(ib_dac) v(xtrimdac.nref) v(xtrimdac.railp) v(xtrimdac.railn)
-+ @q.xclkbuf.xq1p.qnpn13g2[ic] @q.xclkbuf.xq1n.qnpn13g2[ic] @q.xclkbuf.xq2p.qnpn13g2[ic]
-+ @q.xclkbuf.xq2n.qnpn13g2[ic] @q.xclkbuf.xq3p.qnpn13g2[ic] @q.xclkbuf.xq3n.qnpn13g2[ic]
++ @q.xclkbuf.xq1pa.qnpn13g2[ic] @q.xclkbuf.xq1pb.qnpn13g2[ic] @q.xclkbuf.xq1pc.qnpn13g2[ic] @q.xclkbuf.xq1pd.qnpn13g2[ic]
++ @q.xclkbuf.xq1na.qnpn13g2[ic] @q.xclkbuf.xq1nb.qnpn13g2[ic] @q.xclkbuf.xq1nc.qnpn13g2[ic] @q.xclkbuf.xq1nd.qnpn13g2[ic]
++ @q.xclkbuf.xq2pa.qnpn13g2[ic] @q.xclkbuf.xq2pb.qnpn13g2[ic] @q.xclkbuf.xq2pc.qnpn13g2[ic] @q.xclkbuf.xq2pd.qnpn13g2[ic]
++ @q.xclkbuf.xq2na.qnpn13g2[ic] @q.xclkbuf.xq2nb.qnpn13g2[ic] @q.xclkbuf.xq2nc.qnpn13g2[ic] @q.xclkbuf.xq2nd.qnpn13g2[ic]
++ @q.xclkbuf.xq3pa.qnpn13g2[ic] @q.xclkbuf.xq3pb.qnpn13g2[ic] @q.xclkbuf.xq3pc.qnpn13g2[ic] @q.xclkbuf.xq3pd.qnpn13g2[ic] @q.xclkbuf.xq3pe.qnpn13g2[ic]
++ @q.xclkbuf.xq3na.qnpn13g2[ic] @q.xclkbuf.xq3nb.qnpn13g2[ic] @q.xclkbuf.xq3nc.qnpn13g2[ic] @q.xclkbuf.xq3nd.qnpn13g2[ic] @q.xclkbuf.xq3ne.qnpn13g2[ic]
 + @q.xcore.xqep1.qnpn13g2[ic] @q.xcore.xqep2.qnpn13g2[ic] @q.xcore.xqen1.qnpn13g2[ic] @q.xcore.xqen2.qnpn13g2[ic]
 echo "clockchain: transient, supply ramp and 11 windows of 600 ps"
 tran 0.1p 10.2n 0 0.5p
@@ -126,15 +136,24 @@ if t4 > tin
 end
 
 * junction extremes over the records
-* A switching device counts as conducting while it carries at least half its tail
-* current, so the off device just after a crossing is judged against the off limit.
+* A switching device counts as conducting while it carries at least a tenth of its
+* tail current. The degenerated stage-1 devices never fall below that, so stage 1
+* has no off state and prints an off VCE of zero.
 let live = tvec gt 4n
-let on1p = live * (@q.xclkbuf.xq1p.qnpn13g2[ic] gt 2e-3)
-let on1n = live * (@q.xclkbuf.xq1n.qnpn13g2[ic] gt 2e-3)
-let on2p = live * (@q.xclkbuf.xq2p.qnpn13g2[ic] gt 3e-3)
-let on2n = live * (@q.xclkbuf.xq2n.qnpn13g2[ic] gt 3e-3)
-let on3p = live * (@q.xclkbuf.xq3p.qnpn13g2[ic] gt 5e-3)
-let on3n = live * (@q.xclkbuf.xq3n.qnpn13g2[ic] gt 5e-3)
+let ic1p = @q.xclkbuf.xq1pa.qnpn13g2[ic] + @q.xclkbuf.xq1pb.qnpn13g2[ic] + @q.xclkbuf.xq1pc.qnpn13g2[ic] + @q.xclkbuf.xq1pd.qnpn13g2[ic]
+let ic1n = @q.xclkbuf.xq1na.qnpn13g2[ic] + @q.xclkbuf.xq1nb.qnpn13g2[ic] + @q.xclkbuf.xq1nc.qnpn13g2[ic] + @q.xclkbuf.xq1nd.qnpn13g2[ic]
+let ic2p = @q.xclkbuf.xq2pa.qnpn13g2[ic] + @q.xclkbuf.xq2pb.qnpn13g2[ic] + @q.xclkbuf.xq2pc.qnpn13g2[ic] + @q.xclkbuf.xq2pd.qnpn13g2[ic]
+let ic2n = @q.xclkbuf.xq2na.qnpn13g2[ic] + @q.xclkbuf.xq2nb.qnpn13g2[ic] + @q.xclkbuf.xq2nc.qnpn13g2[ic] + @q.xclkbuf.xq2nd.qnpn13g2[ic]
+let on1p = live * (ic1p gt 0.4e-3)
+let on1n = live * (ic1n gt 0.4e-3)
+let on2p = live * (ic2p gt 0.6e-3)
+let on2n = live * (ic2n gt 0.6e-3)
+let ic3p = @q.xclkbuf.xq3pa.qnpn13g2[ic] + @q.xclkbuf.xq3pb.qnpn13g2[ic] + @q.xclkbuf.xq3pc.qnpn13g2[ic]
+let ic3p = ic3p + @q.xclkbuf.xq3pd.qnpn13g2[ic] + @q.xclkbuf.xq3pe.qnpn13g2[ic]
+let ic3n = @q.xclkbuf.xq3na.qnpn13g2[ic] + @q.xclkbuf.xq3nb.qnpn13g2[ic] + @q.xclkbuf.xq3nc.qnpn13g2[ic]
+let ic3n = ic3n + @q.xclkbuf.xq3nd.qnpn13g2[ic] + @q.xclkbuf.xq3ne.qnpn13g2[ic]
+let on3p = live * (ic3p gt 1e-3)
+let on3n = live * (ic3n gt 1e-3)
 let vce1p = v(xclkbuf.s1n) - v(xclkbuf.d1p)
 let vce1n = v(xclkbuf.s1p) - v(xclkbuf.d1n)
 let vce2p = v(xclkbuf.s2n) - v(xclkbuf.t2)
@@ -162,6 +181,14 @@ echo "vce_off_stage2 = $&vce_off_stage2"
 echo "vce_off_stage3 = $&vce_off_stage3"
 echo "vce_on_max = $&vce_on_max"
 echo "vce_off_max = $&vce_off_max"
+let tail1_min = vecmin(live*v(xclkbuf.t1) + (1-live)*5)
+echo "tail1_min = $&tail1_min"
+let vcmc_drop = 0
+let vcmc_drop_wave = v(vcc) - v(vcmc)
+meas tran vcmc_drop avg vcmc_drop_wave from=4.2n to=4.8n
+if vcmc_drop > 0
+  echo "vcmc_drop = $&vcmc_drop"
+end
 let vce_hiz_max = vecmax(live*(v(xclkbuf.cmf) - v(xclkbuf.cmx)))
 echo "vce_hiz_max = $&vce_hiz_max"
 let vbc_stage1 = max(vecmax(live*(v(clkp) - v(xclkbuf.s1n))), vecmax(live*(v(clkn) - v(xclkbuf.s1p))))
@@ -198,7 +225,7 @@ let ef_current_min_ma = min(iefp_min, iefn_min)*1e3
 echo "ef_current_min_ma = $&ef_current_min_ma"
 
 * duty and mean over the last 200 ps of each window
-linearize v(clk_selp) v(clk_seln) v(trimp) v(trimn) v(ib_clk) v(ib_dac)
+linearize v(clk_selp) v(clk_seln) v(clk3p) v(clk3n) v(trimp) v(trimn) v(ib_clk) v(ib_dac)
 let dd = v(clk_selp) - v(clk_seln)
 let dtrim = v(trimp) - v(trimn)
 let duty = vector(11)
@@ -216,6 +243,11 @@ while w < 11
   let level[w] = mean(a)*1e3
   let w = w + 1
 end
+
+* offset of the final followers, from the last 200 ps at code 32
+let follower_drop = (v(clk3p) - v(clk3n)) - dd
+let follower_offset_mv = mean(follower_drop[40000,41999])*1e3
+echo "follower_offset_mv = $&follower_offset_mv"
 
 * settling of the mirror lines after the supply ramp, from 50 ps averages, to 1 mV
 * The trim DAC line is judged before the first code change, which kicks it.
@@ -341,6 +373,7 @@ let trim_step_pct = (duty[1] - duty[4])/63
 echo "trim_step_pct = $&trim_step_pct"
 
 * nulls from straight lines through three codes around each null
+let null_diff_sum = 0
 let k = 0
 while k < 3
   if k = 0
@@ -388,8 +421,13 @@ while k < 3
     echo "null_code_mean_osm15 = $&null_mean"
     echo "null_diff_pct_osm15 = $&null_diff"
   end
+  let null_diff_sum = null_diff_sum + null_diff
   let k = k + 1
 end
+
+* average over the three offsets, the figure for the mismatch runs
+let null_diff_pct_average = null_diff_sum/3
+echo "null_diff_pct_average = $&null_diff_pct_average"
 echo "clockchain: done"
 .endc
 .end

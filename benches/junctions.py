@@ -19,7 +19,6 @@ WINDOW = "4n"
 
 # Devices whose base is fed from a high impedance (mirror lines, dividers)
 HIGH_IMPEDANCE = {
-    ("bias", "xqmf"),
     ("clkbuf", "xqcf"),
     ("detector", "xqcp"),
     ("detector", "xqcn"),

@@ -29,9 +29,10 @@ XRFE vcm gnd gnd rppd w=4u l=9.9u  $ about 650 ohm, 1.7 mA load
 XCVM vcm gnd cap_cmim w=25u l=25u  $ 0.94 pF
 
 * vcmc follower
-XRMA vcc vcmc_set gnd rppd w=2u l=9.1u  $ about 1.2 kohm, sets vcc - 1.0 V with the follower VBE
-XRMB vcmc_set gnd gnd rppd w=1u l=120u  $ about 31 kohm
-XQMF vcc vcmc_set vcmc gnd npn13G2 Nx=2  $ below 50 ohm at 2 mA
+* The base sits at vcc, so vcmc is vcc less one VBE at low density (about vcc - 0.82 V).
+* A lower vcmc puts the stage-1 low-side device of the clock buffer over 1.8 V VCE.
+XRMA vcc vcmc_set gnd rppd w=4u l=0.6u  $ 56 ohm base stopper
+XQMF vcc vcmc_set vcmc gnd npn13G2 Nx=8  $ 2 mA at a quarter of the usual density
 XRME vcmc gnd gnd rppd w=2u l=8.7u  $ about 1.17 kohm, 2 mA load
 XCVC vcmc gnd cap_cmim w=30u l=30u  $ 1.35 pF
 

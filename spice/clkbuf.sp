@@ -17,37 +17,78 @@ XMND nline nline gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=5.8p ad=5.8p ps=41.2
 * stage 1, trim summing taps in its loads
 * The degeneration keeps stage 1 linear over the 0.6 Vppd input, so its output is the
 * clock plus a DC offset and the trim current cancels exactly that offset.
-XQ1P s1n inp d1p gnd npn13G2 Nx=2  $ 4 mA peak
-XQ1N s1p inn d1n gnd npn13G2 Nx=2  $ same
+* Every device of stages 1 and 2 and of the followers between them is four separate
+* instances. A single Nx=2 device at 2 mA has about 5 mV of VBE sigma, mostly from its
+* series resistances, and the chain's offset must stay inside the trim range.
+XQ1PA s1n inp d1p gnd npn13G2 Nx=1  $ 1 mA of 4 mA peak
+XQ1PB s1n inp d1p gnd npn13G2 Nx=1  $ own mismatch draw
+XQ1PC s1n inp d1p gnd npn13G2 Nx=1  $ own mismatch draw
+XQ1PD s1n inp d1p gnd npn13G2 Nx=1  $ own mismatch draw
+XQ1NA s1p inn d1n gnd npn13G2 Nx=1  $ same
+XQ1NB s1p inn d1n gnd npn13G2 Nx=1  $ same
+XQ1NC s1p inn d1n gnd npn13G2 Nx=1  $ same
+XQ1ND s1p inn d1n gnd npn13G2 Nx=1  $ same
 XRD1P d1p t1 gnd rppd w=4u l=1.27u  $ 100 ohm, linear to about 0.4 V
 XRD1N d1n t1 gnd rppd w=4u l=1.27u  $ same
-XRTAP vcc trimp gnd rppd w=8u l=1.09u  $ 44 ohm, sets the trim gain
-XRTAN vcc trimn gnd rppd w=8u l=1.09u  $ same
-XR1P trimp s1p gnd rppd w=4u l=0.6u  $ 56 ohm, 100 ohm load in all
-XR1N trimn s1n gnd rppd w=4u l=0.6u  $ same
+* The taps are rsil, whose temperature coefficient raises the trim gain at 85 C and lowers
+* it at -5 C, against the clock amplitude, which the chain's bandwidth shrinks most at the
+* slow corner. The duty step then spreads 1.2 to 1 over the corners instead of 1.4 to 1.
+XRTAP s1top trimp gnd rsil w=4u l=21.6u  $ 40 ohm, sets the trim gain
+XRTAN s1top trimn gnd rsil w=4u l=21.6u  $ same
+XR1P trimp s1p gnd rppd w=4u l=0.66u  $ 60 ohm, 100 ohm load in all
+XR1N trimn s1n gnd rppd w=4u l=0.66u  $ same
 XMT1 t1 nline gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u  $ 4 mA tail
 
+* stage-1 common drop
+* The shared resistor lowers both loads by 0.12 V with the trim DAC's common current,
+* so the low-side device, which the degeneration keeps at 0.5 mA or more at the negative
+* clock peak, stays below 1.8 V VCE at the slow corner.
+XRT1 vcc s1top gnd rppd w=16u l=1.33u  $ 26 ohm, 4.7 mA
+
 * followers after stage 1
-XQE1P vcc s1p e1p gnd npn13G2 Nx=2  $ 2 mA
-XQE1N vcc s1n e1n gnd npn13G2 Nx=2  $ same
+XQE1PA vcc s1p e1p gnd npn13G2 Nx=1  $ 0.5 mA of 2 mA
+XQE1PB vcc s1p e1p gnd npn13G2 Nx=1  $ own mismatch draw
+XQE1PC vcc s1p e1p gnd npn13G2 Nx=1  $ own mismatch draw
+XQE1PD vcc s1p e1p gnd npn13G2 Nx=1  $ own mismatch draw
+XQE1NA vcc s1n e1n gnd npn13G2 Nx=1  $ same
+XQE1NB vcc s1n e1n gnd npn13G2 Nx=1  $ same
+XQE1NC vcc s1n e1n gnd npn13G2 Nx=1  $ same
+XQE1ND vcc s1n e1n gnd npn13G2 Nx=1  $ same
 XME1P e1p nline gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u  $ 2 mA sink
 XME1N e1n nline gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u  $ same
 
 * stage 2
 * The shared resistor drops the loads by 0.45 V, so stage 3 is driven without followers
 * and its VCE at the crossing stays below 1.8 V at the slow corner.
-XQ2P s2n e1p t2 gnd npn13G2 Nx=3  $ 6 mA peak
-XQ2N s2p e1n t2 gnd npn13G2 Nx=3  $ same
+XQ2PA s2n e1p t2 gnd npn13G2 Nx=1  $ 1.5 mA of 6 mA peak
+XQ2PB s2n e1p t2 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ2PC s2n e1p t2 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ2PD s2n e1p t2 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ2NA s2p e1n t2 gnd npn13G2 Nx=1  $ same
+XQ2NB s2p e1n t2 gnd npn13G2 Nx=1  $ same
+XQ2NC s2p e1n t2 gnd npn13G2 Nx=1  $ same
+XQ2ND s2p e1n t2 gnd npn13G2 Nx=1  $ same
 XRC2 vcc s2top gnd rppd w=8u l=2.04u  $ 75 ohm, 0.45 V common-mode drop
-XR2P s2top s2p gnd rppd w=4u l=0.81u  $ 70 ohm
-XR2N s2top s2n gnd rppd w=4u l=0.81u  $ same
+XR2P s2top s2p gnd rppd w=8u l=1.88u  $ 70 ohm, four times the area against mismatch
+XR2N s2top s2n gnd rppd w=8u l=1.88u  $ same
 XMT2 t2 nline gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 as=34.8p ad=34.8p ps=247u pd=247u  $ 6 mA tail
 
 * stage 3
-XQ3P outn s2p t3 gnd npn13G2 Nx=5  $ 10 mA peak
-XQ3N outp s2n t3 gnd npn13G2 Nx=5  $ same
-XR3P vcc outp gnd rppd w=8u l=1.27u  $ 50 ohm
-XR3N vcc outn gnd rppd w=8u l=1.27u  $ same
+* Stage 3 is not fully limiting at 20 GHz, so offsets from here on reach the detector
+* partly as DC. Five separate instances per side and large loads keep the 3-sigma
+* difference between the mean null and the crossing null small.
+XQ3PA outn s2p t3 gnd npn13G2 Nx=1  $ 2 mA of 10 mA peak
+XQ3PB outn s2p t3 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ3PC outn s2p t3 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ3PD outn s2p t3 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ3PE outn s2p t3 gnd npn13G2 Nx=1  $ own mismatch draw
+XQ3NA outp s2n t3 gnd npn13G2 Nx=1  $ same
+XQ3NB outp s2n t3 gnd npn13G2 Nx=1  $ same
+XQ3NC outp s2n t3 gnd npn13G2 Nx=1  $ same
+XQ3ND outp s2n t3 gnd npn13G2 Nx=1  $ same
+XQ3NE outp s2n t3 gnd npn13G2 Nx=1  $ same
+XR3P vcc outp gnd rppd w=64u l=12.05u  $ 50 ohm, 770 um2 for 0.05% sigma
+XR3N vcc outn gnd rppd w=64u l=12.05u  $ same
 XMT3 t3 nline gnd gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=58p ad=58p ps=412u pd=412u  $ 10 mA tail
 
 * stage-3 common-mode control
@@ -64,8 +105,8 @@ XRCX cmx gnd gnd rppd w=8u l=1.27u  $ 50 ohm, sets the control gain against the 
 * Take the cascode gate above XRRS, 0.27 V over the follower base, so the follower
 * stays out of saturation at the fast corner and below 1.4 V VCE at the slow corner.
 XMCC cmc rep3 cmf gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=58p ad=58p ps=412u pd=412u  $ cascode for 10 mA
-XRCP outp cmc gnd rppd w=2u l=1.27u  $ 200 ohm, splits the current between the loads
-XRCN outn cmc gnd rppd w=2u l=1.27u  $ same
+XRCP outp cmc gnd rppd w=20u l=15.12u  $ 200 ohm, splits the current, 300 um2 against mismatch
+XRCN outn cmc gnd rppd w=20u l=15.12u  $ same
 
 * final follower sinks
 * The series resistor hides the sink's drain capacitance from the quad bases.
@@ -97,6 +138,7 @@ XCW19 cmc gnd cparasitic c=10f
 XCW20 d1p gnd cparasitic c=5f
 XCW21 d1n gnd cparasitic c=5f
 XCW22 s2top gnd cparasitic c=5f
+XCW25 s1top gnd cparasitic c=5f
 XCW23 pref gnd cparasitic c=10f
 XCW24 bias gnd cparasitic c=10f
 .ends clkbuf

@@ -62,3 +62,54 @@ base-collector forward, worst  0.4     0.15    0.07    0.31
 The worst conducting and off VCE are now both in stage 1, whose
 degeneration lowers the off device's emitter. The worst forward bias is
 stage 3 at the typical and slow corners and ``XQCF`` at the fast corner.
+
+Attempt 3
+---------
+
+With the 100 ohm degeneration of stage 1, the low-side device is never off.
+At the negative clock peak it still carries 0.5 to 1 mA while its emitter
+follows its low base and its collector sits near vcc, so it must be judged
+against the 1.8 V limit for a conducting device. The half-tail rule of the
+testbench counted it as off. The testbench now counts a device as
+conducting while it carries at least a tenth of its tail current, in every
+stage. Stage 1 then has no off state, and its worst VCE read 1.90 V
+(typical) and 1.96 V (slow) with the first cut's bias, and about 1.80 V
+(fast, from the earlier testbench's off figure).
+
+Two changes lower it:
+
+- ``vcmc`` is one VBE below vcc. The follower in ``bias`` has its base on
+  vcc through a 56 ohm stopper and runs at a quarter of the usual current
+  density (Nx=8 at 2 mA), so ``vcmc`` moves from about vcc - 1.0 V to
+  vcc - 0.82 V (vcc - 0.85 V slow, vcc - 0.77 V fast). Note that vcc - 0.8 V
+  cannot be reached from vcc by an npn follower at -5 C.
+- A 26 ohm resistor shared by both stage-1 loads drops them by 0.12 V with
+  the stage-1 tail and the trim DAC's common current.
+
+Stage 2, whose emitters follow the stage-1 loads, rises by the same 0.12 V.
+
+One ``clockchain`` run per corner, schematic, in volts. The figures before
+the arrow are the first cut with the new counting rule and the detector
+filter as the clock load (the fast ones from the earlier testbench), the
+others are the cell with all the changes of this round (the trim tap of
+Attempt 3 in the note on the trim DAC corner limits and the split devices
+of Attempt 3 in the note on the null difference). The tail node and ``vcc - vcmc`` are printed from
+this attempt on.
+
+============================== ======= =============== =============== ===============
+Figure                         limit   typical         slow            fast
+============================== ======= =============== =============== ===============
+stage-1 conducting VCE         1.8     1.90 -> 1.57    1.96 -> 1.65    1.80 -> 1.45
+stage-2 VCE, worst             1.8     1.52 -> 1.58    1.59 -> 1.65    1.40 -> 1.48
+stage-3 VCE, worst             1.8     1.38 -> 1.38    1.47 -> 1.47    1.22 -> 1.23
+base-collector forward, worst  0.4     0.15 -> 0.13    0.06 -> 0.04    0.31 -> 0.31
+``XQCF`` VCE                   1.4     0.87 -> 0.87    1.03 -> 1.02    0.66 -> 0.65
+stage-1 tail node, lowest              1.44            1.21            1.70
+``vcc - vcmc``                         0.82            0.85            0.77
+============================== ======= =============== =============== ===============
+
+The stage-1 high-side device stays reverse biased at its collector (no
+forward bias in stage 1 at any corner), and the stage-1 tail node rises
+with ``vcmc``, so the 4 mA tail has more headroom than before. The worst
+stage-2 VCE, now 1.65 V at the slow corner, is the margin that limits any
+further drop of the stage-1 loads.

@@ -77,3 +77,93 @@ from Attempt 2. By design the clock buffer draws about 4 mA less than
 before: the stage-2 followers (6 mA) were removed for the junction limits,
 and the faster bias line adds 2 mA. The supply current was not measured on
 its own.
+
+Attempt 3
+---------
+
+Attempt 2 holds at the nominal point, but every mismatch after the last
+limiting stage moves the mean null away from the crossing null, because
+stage 3, the final followers and the quad load do not limit fully at
+20 GHz. In single ``clockchain`` runs at the typical corner with one device
+changed:
+
+=================================================== =====================
+Change                                              null difference, %
+=================================================== =====================
+stage-3 load ``XR3P`` 1 % lower (design review)     -0.166
+final follower, 2 mV of offset (design review)      +0.136
+one stage-3 device, 10 % more area                  -0.017
+``XRCP`` 1 % lower                                  +0.040
+=================================================== =====================
+
+The kit's mismatch models give the sigma of one device as follows
+(operating-point runs of 60 instances each, typical corner):
+
+=============================================== ==========
+Device                                          sigma
+=============================================== ==========
+rppd w=8u l=1.27u (first cut stage-3 load)      0.45 %
+rppd w=32u l=5.08u                              0.12 %
+npn13G2 Nx=2 at 2 mA, VBE                       4.9 mV
+npn13G2, four Nx=1 in parallel at 2 mA, VBE     2.1 mV
+npn13G2 Nx=5 at 5 mA, VBE                       4.4 mV
+final follower side (two Nx=6) at 15 mA, VBE    2.9 mV
+=============================================== ==========
+
+The npn13G2 sigma at these currents is about twice the thermal-voltage
+share of the 10 % area spread, because the series resistances scale with
+the area too.
+
+The clock buffer now has:
+
+- stage-3 loads of 64 um by 12 um (0.05 % sigma),
+- common-mode split resistors ``XRCP`` and ``XRCN`` of 300 um²,
+- stage-2 loads of four times the area,
+- five separate Nx=1 instances per stage-3 side instead of one Nx=5.
+
+The first 30-sample run at the typical corner with these changes showed
+that the offset of the whole chain was far larger than the trim range. The
+crossing null lay at code 34 +/- 28 (one sigma), a duty offset of 3.4 %
+sigma, so that 6 of 30 samples fell outside codes 0 to 63, where the fit
+extrapolates. The DC operating point of the worst sample (code 123) showed
+15 mV between the two stage-1 followers alone. Stages 1 and 2 and the
+stage-1 followers are therefore also four separate Nx=1 instances per side
+now.
+
+Results
+-------
+
+``clockchain`` with ``--samples 30`` at the typical corner, schematic. The
+figure is ``null_diff_pct_average``, the null difference averaged over the
+three clock offsets, and the 3-sigma is taken about the mean:
+
+============================================ ============ ============
+Figure                                       first run    final cell
+============================================ ============ ============
+null difference, mean, %                     -0.13        -0.09
+null difference, sigma, %                    0.30         0.31
+null difference, 3 sigma about the mean, %   0.91         0.94
+crossing null, sigma, codes                  28           9.6
+duty offset of the chain, sigma, %           3.4          1.05
+samples with the null outside 0 to 63        6            0
+============================================ ============ ============
+
+Splitting stages 1 and 2 cut the chain's offset to a third, so every sample
+now nulls inside the trim range. Note that 3 sigma of that offset (3.2 % of
+duty) plus a 15 mV clock offset (1.6 %) still exceeds the trim range of
+3.2 to 3.8 %. The split also lowered the duty step by about 6 %.
+
+The null difference did not shrink. The testbench now prints
+``follower_offset_mv``, the mean drop across the final followers in the
+``core`` cell (``XQEP1``, ``XQEP2`` against ``XQEN1``, ``XQEN2``) at code 32.
+Over the same 30 samples it has a sigma of 5.6 mV, and the null difference
+follows it at 0.051 % per mV (correlation 0.92). The followers therefore
+give a sigma of 0.29 % (3 sigma 0.86 %) on their own. Their 15 mA sinks
+are in the clock buffer, but by estimate their mismatch adds only about
+0.2 mV. What is left after
+removing them has a sigma of 0.13 % (3 sigma 0.38 %). It is not
+attributed, and the clock-buffer parts sized above add up to about 0.05 %
+at 3 sigma by the single-device sensitivities. Neither the final followers
+nor the quad belong to the clock buffer, so the 3-sigma null difference
+stays far over 0.1 % until the ``core`` followers are built from more
+separate instances.

@@ -58,3 +58,46 @@ The figures before the arrow are from Attempt 1 and its testbench. The new
 testbench visits codes 0, 16, 48 and 63 in that order, so code 63 follows
 code 48 instead of code 0 and the thermal memory of the buffer pulls the
 range figure less.
+
+Attempt 3
+---------
+
+Half a trim step is left after the search, and the duty budget gives it
+0.07 %. With the 44 ohm tap the step at the slow corner was 0.146 % (half
+a step 0.073 %), while the fast corner needs at least 3 % of range over the
+31 codes below the reset code. The step is the tap's DC over the slope of
+the clock at the crossing, and the chain's bandwidth shrinks the clock at
+20 GHz most at the slow corner, so the step spread 1.39 to 1 between the
+slow and the fast corner with an rppd tap. That leaves a window of about
+3 % for the tap value.
+
+The ``clockchain`` testbench now loads the final clock with a copy of the
+detector's two-pole filter instead of a 2.6 kohm stand-in, because the
+150 ohm first section shrinks the clock and raises the step by about 2 %.
+Note that the design review quoted 0.146 % (typical) and 0.164 to 0.167 %
+(slow) for the step. This testbench reads about 15 % less, and the source
+of the difference was not found.
+
+An rppd tap of 41 ohm gave 0.141 % at the slow corner and one of 38 ohm
+gave a range of 2.88 % at the fast corner, both short of their line. The
+taps are now rsil, 40 ohm, over 60 ohm of rppd. The rsil temperature
+coefficient (+3100 ppm/K) raises the trim gain at 85 C and lowers it at
+-5 C, so the step spreads only 1.20 to 1 in the final cell.
+
+One ``clockchain`` run per corner, schematic:
+
+======================== ======= ================ ================ ================
+Figure                   limit   typical          slow             fast
+======================== ======= ================ ================ ================
+trim range up, %         3.0     3.95 -> 3.42     4.56 -> 3.77     3.31 -> 3.19
+trim range down, %       3.0     3.90 -> 3.41     4.60 -> 3.82     3.25 -> 3.15
+trim step, %                     0.125 -> 0.108   0.146 -> 0.120   0.104 -> 0.101
+half step, %             0.07    0.062 -> 0.054   0.073 -> 0.060   0.052 -> 0.050
+trim settling, ps                450              450              450
+======================== ======= ================ ================ ================
+
+The figures before the arrow are the Attempt 2 cell with the detector
+filter load (the fast ones with the earlier 2.6 kohm load), the others the
+final cell of this round, which also carries the junction and mismatch
+changes of the clock buffer. Its split stage-1 devices load the stage-1
+outputs more and lower the step by about 6 %.
