@@ -104,7 +104,9 @@ XQCF cmf repn cmx gnd npn13G2 Nx=4  $ third VBE, up to 10 mA
 XRCX cmx gnd gnd rppd w=8u l=1.27u  $ 50 ohm, sets the control gain against the 50 ohm loads
 * Take the cascode gate above XRRS, 0.27 V over the follower base, so the follower
 * stays out of saturation at the fast corner and below 1.4 V VCE at the slow corner.
-XMCC cmc rep3 cmf gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=58p ad=58p ps=412u pd=412u  $ cascode for 10 mA
+* The cascode is wide so that its VGS at 10 mA and 85 C does not pull the follower's
+* collector below its base.
+XMCC cmc rep3 cmf gnd sg13_hv_nmos w=600u l=0.45u ng=60 as=174p ad=174p ps=1236u pd=1236u  $ cascode for 10 mA, low VGS
 XRCP outp cmc gnd rppd w=20u l=15.12u  $ 200 ohm, splits the current, 300 um2 against mismatch
 XRCN outn cmc gnd rppd w=20u l=15.12u  $ same
 
