@@ -41,17 +41,17 @@ xwdetn clk_seln 0 cparasitic c=10f
 xwsinkp ef_sinkp 0 cparasitic c=10f
 xwsinkn ef_sinkn 0 cparasitic c=10f
 
-* detector input, its two-pole filter with a capacitor for the preamplifier bases
+* detector input, its two-pole filter with about 280 fF for the preamplifier bases
 * The 150 ohm first section loads the final followers at 20 GHz and shrinks the clock
 * that the trim offset is weighed against, so it is copied from the detector.
 xdetp1 clk_selp detp1 0 rppd w=4u l=2.05u
-xcdetp1 detp1 0 cap_cmim w=25.3u l=25.3u
-xdetp2 detp1 detp2 0 rppd w=2u l=3.45u
-xcdetp2 detp2 0 cap_cmim w=14.1u l=14.1u
+xcdetp1 detp1 0 cap_cmim w=16.3u l=16.3u
+xdetp2 detp1 detp2 0 rppd w=4u l=2.9u
+xcdetp2 detp2 0 cap_cmim w=13.7u l=13.7u
 xdetn1 clk_seln detn1 0 rppd w=4u l=2.05u
-xcdetn1 detn1 0 cap_cmim w=25.3u l=25.3u
-xdetn2 detn1 detn2 0 rppd w=2u l=3.45u
-xcdetn2 detn2 0 cap_cmim w=14.1u l=14.1u
+xcdetn1 detn1 0 cap_cmim w=16.3u l=16.3u
+xdetn2 detn1 detn2 0 rppd w=4u l=2.9u
+xcdetn2 detn2 0 cap_cmim w=13.7u l=13.7u
 
 * clock source, 0.6 Vppd at the pins
 vsinp sinp vcmc sin(0 0.3 20g)

@@ -1,6 +1,8 @@
 * detector  trip point of the duty-cycle detector over its input duty
 .param voff=0
-.param cm={vdd-1.05}
+* Clock common mode of the whole circuit, set by the final followers at each corner
+.param cmdrop={vdd < 3.2 ? 1.17 : (vdd > 3.4 ? 1.28 : 1.2)}
+.param cm={vdd-cmdrop}
 .param amp=0.2
 
 * Supplies and the 100 uA bias input
@@ -31,7 +33,8 @@ XLN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u p
 XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 .save v(cmp) v(vdd) v(xdut.mp) v(xdut.mn)
-.options method=gear reltol=1e-4
+* Shunt every node with 100 Mohm, which helps the operating point of mismatch samples converge.
+.options method=gear reltol=1e-4 rshunt=1e8
 
 .control
 set num_threads=1
@@ -40,8 +43,8 @@ set hi = 0.015
 set gmax = 0
 set ok = 1
 
-* Check both ends of the bracket, then bisect 11 times
-foreach side -1 1 0 0 0 0 0 0 0 0 0 0 0
+* Check both ends of the bracket, then bisect 8 times to 0.12 mV
+foreach side -1 1 0 0 0 0 0 0 0 0
   if $side = 0
     let voff = ($lo + $hi)/2
   else

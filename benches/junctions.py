@@ -22,6 +22,7 @@ HIGH_IMPEDANCE = {
     ("clkbuf", "xqcf"),
     ("detector", "xqcp"),
     ("detector", "xqcn"),
+    ("detector", "xqt"),
 }
 
 # Top-level ports as the bench names them

@@ -47,7 +47,7 @@ listed in ``signoff/pending``.
      - One preamplifier pair has a 3-sigma offset of 0.89% of duty from the npn13G2 area spread.
      - blocker
      - At least 32 separate npn13G2 instances per preamplifier input, level-shift followers of at
-       least 8 instances, StrongARM input devices of at least 4 um².
+       least 8 instances, comparator input devices of at least 4 um².
      - Row ``detector_offset``, 30 mismatch samples at each corner.
    * - R5
      - With the clock level at VCC - VBE the TAS is over 1.8 V VCE at the fast corner and forward
@@ -70,7 +70,8 @@ listed in ``signoff/pending``.
    * - R8
      - StrongARM gates referred to the 3.3 V rail reach 2.4 to 2.7 V with ``iref`` absent.
      - major
-     - The level shift ends in the 1.2 V domain with series resistors and a clamp below ``vdd``.
+     - The level shift ends in a resistive divider by five into the 1.2 V domain, so the comparator
+       inputs sit near 0.7 V and cannot reach ``vdd`` even with the followers at ``vcc`` - VBE.
      - ``detector`` prints ``sa_gate_max_v``; ``detstart`` (see S2).
    * - R9
      - A two-pole ladder at 1.1 GHz leaves part of a 16-code jump after 0.75 ns, so a plain 6-step
@@ -109,29 +110,39 @@ listed in ``signoff/pending``.
        the followers could pull the StrongARM gates to about 2.5 V, and no planned bench ran that
        state.
      - major
-     - Series resistors and clamps hold the StrongARM gates below ``vdd`` whatever the bias.
-     - ``detstart`` runs both supply orders with ``iref`` absent and prints ``lv_gate_margin_v``,
-       held to zero or more by the project row ``detector_startup_gate``.
+     - The resistive divider by five holds the comparator input gates at 0.67 to 0.82 V with ``iref``
+       absent in either supply order.
+     - ``detstart`` runs both supply orders with ``iref`` absent and prints ``sa_gate_margin_v``,
+       held to zero or more by the project row ``detector_startup_gate``. It also prints
+       ``lv_gate_margin_v`` over every sg13_lv gate, which is about -0.06 V because CMOS clock
+       inverter outputs overshoot the rail by a few picoseconds on each edge; that figure gates
+       nothing.
    * - T1
      - With 100 ohm of stage-1 degeneration the low-side stage-1 transistor still conducts 0.65 to
        1.04 mA at the negative clock peak, at about 1.86 to 1.94 V VCE (typical and slow), over the
        1.8 V limit for a conducting device. Without degeneration it was off, under the 2.0 V limit.
      - major
-     - T1_FIX
+     - Fixed: ``vcmc`` sits one VBE below ``vcc`` and a shared 26 ohm resistor drops the stage-1
+       loads, so the stage-1 device stays at 1.57, 1.65 and 1.45 V (typical, slow, fast) in
+       ``clockchain``.
      - The junction printout of ``whole`` names the worst stage-1 device at each corner.
    * - T2
      - The chain's bandwidth shrinks the 20 GHz sine but not the DC trim, so one code moves the duty by
        0.146% (typical) to 0.167% (slow), and the half-step residual at the slow corner is 0.083%
        against the 0.07% line of the duty budget.
      - minor
-     - T2_FIX
+     - Fixed: a 40 ohm rsil tap over 60 ohm of rppd sets the step at 0.108, 0.120 and 0.101% per
+       code, a half step of at most 0.06%, with the range at least 3.15% each way.
      - ``clockchain`` prints the step at each corner; row ``duty_residual``.
    * - T3
      - Mismatch after the last limiting stage moves the detector null away from the crossing null: 1%
        between the stage-3 loads gives -0.166% of duty, 2 mV of follower offset +0.136%, and the
        budget has no line for it.
      - minor
-     - T3_FIX
+     - Open: larger stage-3 loads and split stages brought the chain's own offset sigma to 1.05% of
+       duty, but the final followers' offset alone keeps the 3-sigma null difference at 0.94% in a
+       30-sample ``clockchain`` run at the typical corner. Listed as ``clock-chain-mismatch`` and
+       ``chain-offset-range`` in ``signoff/pending``.
      - ``clockchain`` run over 30 mismatch samples prints the 3-sigma null difference.
    * - T4
      - The steps 16, 8, 4, 2, 2 and 1 from code 32 can reach -1 and 65, and a wrapping 6-bit code turns

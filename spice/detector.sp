@@ -1,25 +1,38 @@
-* detector duty-cycle detector
+* detector  duty-cycle detector
 
 .subckt detector clk_selp clk_seln cal_clk cmp vcc vdd gnd bias
 
 * Two-pole filter, positive phase
 XRF1P clk_selp f1p gnd rppd w=4u l=2.05u b=0 ; 150 ohm, the only load the clock sees at 20 GHz
-XCF1P f1p gnd cap_cmim w=25.3u l=25.3u ; 970 fF, first pole
-XRF2P f1p f2p gnd rppd w=2u l=3.45u b=0 ; 470 ohm, second pole
-XCF2P f2p gnd cap_cmim w=4.5u l=4.5u ; 30 fF beside the 270 fF of the preamplifier input
+XCF1P f1p gnd cap_cmim w=16.3u l=16.3u ; 401 fF, first pole
+XRF2P f1p f2p gnd rppd w=4u l=2.9u b=0 ; 198 ohm, second pole with about 280 fF of preamplifier input
 
 * Two-pole filter, negative phase
-XRF1N clk_seln f1n gnd rppd w=4u l=2.05u b=0 ; same as positive phase
-XCF1N f1n gnd cap_cmim w=25.3u l=25.3u ; same as positive phase
-XRF2N f1n f2n gnd rppd w=2u l=3.45u b=0 ; same as positive phase
-XCF2N f2n gnd cap_cmim w=4.5u l=4.5u ; same as positive phase
+XRF1N clk_seln f1n gnd rppd w=4u l=2.05u b=0 ; 150 ohm, the only load the clock sees at 20 GHz
+XCF1N f1n gnd cap_cmim w=16.3u l=16.3u ; 401 fF, first pole
+XRF2N f1n f2n gnd rppd w=4u l=2.9u b=0 ; 198 ohm, second pole with about 280 fF of preamplifier input
 
-* Bias mirror from the 100 uA input
-XMBREF bias bias gnd gnd sg13_hv_nmos w=8u l=1u ng=4 as=2.32p ad=2.32p ps=18.3u pd=18.3u ; diode for the 100 uA, pin near 1.1 V
-XMTAIL tail bias gnd gnd sg13_hv_nmos w=264u l=1u ng=132 as=76.6p ad=76.6p ps=605u pd=605u ; 33x, 3.3 mA tail for a gain of 20 at 85 C, thick oxide for 1.7 V
-XMCBS vcb bias gnd gnd sg13_hv_nmos w=8u l=1u ng=4 as=2.32p ad=2.32p ps=18.3u pd=18.3u ; 1x, cascode base bias
-XRCB vcc vcb gnd rppd w=1u l=16.4u b=0 ; 4.3 kohm, cascode base at vcc - 0.43 V
-XCCB vcb gnd cap_cmim w=26u l=26u ; 1 pF, cascode base decoupling
+* Tail mirror
+* Bipolar devices keep the mirror line near 100 fF, so the tail follows the bias input within 1 ns.
+XQTR bias bias tref gnd npn13G2 Nx=1 ; 100 uA reference diode, pin near 1.1 V
+XRTR tref gnd gnd rppd w=1u l=7.7u b=0 ; 2 kohm, 0.2 V of degeneration sets the ratio
+XQT1 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT2 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT3 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT4 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT5 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT6 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT7 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT8 tail bias temit gnd npn13G2 Nx=4 ; 4 units of the 33, VCE under 1.4 V at the fast corner
+XRTE temit gnd gnd rppd w=10u l=2.3u b=0 ; 61 ohm, 1/33 of the reference resistor
+
+* Cascode base divider
+* The capacitors divide vcc in the same ratio as the resistors, so vcb is at its level from the first
+* moment of the supply ramp and needs no bias current.
+XRCB1 vcc vcb gnd rppd w=4u l=23.5u b=0 ; 1.54 kohm, vcb at 0.81 vcc
+XRCB2 vcb gnd gnd rppd w=1u l=25.8u b=0 ; 6.71 kohm, 400 uA divider
+XCCB1 vcc vcb cap_cmim w=26u l=26u ; 1.0 pF, compensates the divider
+XCCB2 vcb gnd cap_cmim w=12.4u l=12.4u ; 0.23 pF, ratio of the resistors
 
 * Preamplifier input pair, 32 instances per side, placed in common-centroid ABBA rows
 XQAP01 cp f2p tail gnd npn13G2 Nx=1 ; input A, own mismatch draw
@@ -104,61 +117,78 @@ XQCN5 on vcb cn gnd npn13G2 Nx=1 ; about 200 uA each
 XQCN6 on vcb cn gnd npn13G2 Nx=1 ; about 200 uA each
 XQCN7 on vcb cn gnd npn13G2 Nx=1 ; about 200 uA each
 XQCN8 on vcb cn gnd npn13G2 Nx=1 ; about 200 uA each
-XRLP vcc op gnd rppd w=4u l=7.1u b=0 ; 470 ohm, gain 28 with a 6 GHz pole
-XRLN vcc on gnd rppd w=4u l=7.1u b=0 ; 470 ohm, gain 28 with a 6 GHz pole
+* A fully steered tail pulls one load down by twice the balanced drop. The drop is kept near
+* 0.5 V at the slow corner, so that the cascodes and the input pair stay within 0.4 V of forward
+* bias and the followers under 1.8 V even then.
+XRLP vcc op gnd rppd w=4u l=4.6u b=0 ; 309 ohm, 0.5 V drop at the slow corner
+XRLN vcc on gnd rppd w=4u l=4.6u b=0 ; 309 ohm, 0.5 V drop at the slow corner
+
+XCOP op gnd cap_cmim w=6.3u l=6.3u ; 60 fF, output pole near 5 GHz against clock ripple
+XCON on gnd cap_cmim w=6.3u l=6.3u ; 60 fF, output pole near 5 GHz against clock ripple
 
 * Emitter followers, 8 instances per side
-XQEP1 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP2 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP3 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP4 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP5 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP6 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP7 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEP8 vcc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN1 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN2 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN3 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN4 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN5 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN6 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN7 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
-XQEN8 vcc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP1 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP2 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP3 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP4 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP5 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP6 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP7 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEP8 fc op ep gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN1 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN2 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN3 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN4 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN5 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN6 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN7 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XQEN8 fc on en gnd npn13G2 Nx=1 ; level shift, own mismatch draw
+XRFC vcc fc gnd rppd w=4u l=3u b=0 ; 195 ohm, follower VCE under 1.8 V with the tail fully steered
 
 * Divider into the 1.2 V domain
 * The tap is 0.28 of the follower output, so it stays below 0.9 V even with the
 * follower at vcc - VBE (no bias current, or vdd still off). A PMOS comparator works there.
-XRUP ep mp gnd rppd w=2u l=20u b=0 ; 2.6 kohm, 2 um wide for ratio matching
-XRDP mp gnd gnd rppd w=2u l=7.6u b=0 ; 1.0 kohm, also the follower load
-XRUN en mn gnd rppd w=2u l=20u b=0 ; 2.6 kohm, 2 um wide for ratio matching
-XRDN mn gnd gnd rppd w=2u l=7.6u b=0 ; 1.0 kohm, also the follower load
+XRUP ep mp gnd rppd w=2u l=20u b=0 ; 2.60 kohm, 2 um wide for ratio matching
+XRDP mp gnd gnd rppd w=2u l=7.6u b=0 ; 0.99 kohm, also the follower load
+XRUN en mn gnd rppd w=2u l=20u b=0 ; 2.60 kohm, 2 um wide for ratio matching
+XRDN mn gnd gnd rppd w=2u l=7.6u b=0 ; 0.99 kohm, also the follower load
 
 * Clock buffers, comparator evaluates while cal_clk is low
 XMK1N k1 cal_clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; small load on cal_clk
 XMK1P k1 cal_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; small load on cal_clk
-XMK2N ck k1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u ; drives tail and resets
-XMK2P ck k1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u ; drives tail and resets
+XMK2N ck k1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u ; drives the input tail and resets
+XMK2P ck k1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u ; drives the input tail and resets
 
-* PMOS StrongARM, input mp on the side that sets cmp
+XMK3N ckd ck gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; latch tail, one gate after the input stage
+XMK3P ckd ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch tail, one gate after the input stage
+
+* Double-tail comparator, PMOS input stage
+* A StrongARM stacks four devices on vdd and barely regenerates at 1.14 V and -5 C. Here the
+* latch has only its tail below it, and the input stage integrates onto d1 and d2.
 XMSAT st ck vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u ; tail switch, low drop
-XMSA1 x1 mp st vdd sg13_lv_pmos w=16u l=0.25u ng=8 as=4.64p ad=4.64p ps=36.6u pd=36.6u ; 4 um2 for matching
-XMSA2 x2 mn st vdd sg13_lv_pmos w=16u l=0.25u ng=8 as=4.64p ad=4.64p ps=36.6u pd=36.6u ; 4 um2 for matching
-XMSA3 o1 o2 x1 vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
-XMSA4 o2 o1 x2 vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
-XMSA5 o1 o2 gnd gnd sg13_lv_nmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
-XMSA6 o2 o1 gnd gnd sg13_lv_nmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
-XMSR1 o1 ck gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; reset
-XMSR2 o2 ck gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; reset
+XMSA1 d1 mp st vdd sg13_lv_pmos w=16u l=0.25u ng=8 as=4.64p ad=4.64p ps=36.6u pd=36.6u ; 4 um2 for matching
+XMSA2 d2 mn st vdd sg13_lv_pmos w=16u l=0.25u ng=8 as=4.64p ad=4.64p ps=36.6u pd=36.6u ; 4 um2 for matching
+XMSR1 d1 ck gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; holds d1 low in reset
+XMSR2 d2 ck gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; holds d2 low in reset
 
-* NOR latch holds the decision through the reset phase
-XML1P1 l1 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; NOR q
-XML1P2 q qb l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; NOR q
-XML1N1 q o2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; NOR q
-XML1N2 q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; NOR q
-XML2P1 l2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; NOR qb
-XML2P2 qb q l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; NOR qb
-XML2N1 qb o1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; NOR qb
-XML2N2 qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; NOR qb
+* Latch stage, outputs high in reset, d1 releases o2
+XMLT lt ckd gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u ; latch tail
+XMLN1 o1 o2 lt gnd sg13_lv_nmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
+XMLN2 o2 o1 lt gnd sg13_lv_nmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
+XMLP1 o1 o2 vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
+XMLP2 o2 o1 vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; latch, longer for matching
+XMLD1 o2 d1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=25.7u pd=25.7u ; reset and input of the latch
+XMLD2 o1 d2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=25.7u pd=25.7u ; reset and input of the latch
+
+* NAND latch holds the decision through the reset phase
+XMNQN1 q o2 nq gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND q
+XMNQN2 nq qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND q
+XMNQP1 q o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND q
+XMNQP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND q
+XMNBN1 qb o1 nqb gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND qb
+XMNBN2 nqb q gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND qb
+XMNBP1 qb o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND qb
+XMNBP2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND qb
 
 * Output buffer
 XMOBN cmp qb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; drives the logic input
@@ -175,14 +205,20 @@ XCW_op op gnd cparasitic c=15f ; estimated wire
 XCW_on on gnd cparasitic c=15f ; estimated wire
 XCW_ep ep gnd cparasitic c=10f ; estimated wire
 XCW_en en gnd cparasitic c=10f ; estimated wire
+XCW_fc fc gnd cparasitic c=10f ; estimated wire
 XCW_mp mp gnd cparasitic c=10f ; estimated wire
 XCW_mn mn gnd cparasitic c=10f ; estimated wire
 XCW_tail tail gnd cparasitic c=20f ; estimated wire
+XCW_temit temit gnd cparasitic c=10f ; estimated wire
 XCW_vcb vcb gnd cparasitic c=10f ; estimated wire
-XCW_k1 k1 gnd cparasitic c=3f ; estimated wire
+XCW_bias bias gnd cparasitic c=10f ; estimated wire
+XCW_k1 k1 gnd cparasitic c=5f ; estimated wire
 XCW_ck ck gnd cparasitic c=10f ; estimated wire
-XCW_x1 x1 gnd cparasitic c=3f ; estimated wire
-XCW_x2 x2 gnd cparasitic c=3f ; estimated wire
+XCW_st st gnd cparasitic c=5f ; estimated wire
+XCW_d1 d1 gnd cparasitic c=3f ; estimated wire
+XCW_d2 d2 gnd cparasitic c=3f ; estimated wire
+XCW_lt lt gnd cparasitic c=3f ; estimated wire
+XCW_ckd ckd gnd cparasitic c=3f ; estimated wire
 XCW_o1 o1 gnd cparasitic c=3f ; estimated wire
 XCW_o2 o2 gnd cparasitic c=3f ; estimated wire
 XCW_q q gnd cparasitic c=3f ; estimated wire

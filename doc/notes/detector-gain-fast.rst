@@ -24,3 +24,14 @@ cascode collectors down, the cascode base resistor went from 4.0 to
 4.3 kohm. At the slow corner (clock common mode 2.085 V) the worst
 base-collector forward bias is then 0.34 V on the cascodes and 0.33 V on
 the input pair, against the 0.4 V limit.
+
+Attempt 2 followed the junction fix (see the note on start-up and
+junction limits). A fully steered tail pulls one load down by twice the
+balanced drop, and the input pair and cascodes stay within 0.4 V of
+forward bias only if that drop is about 0.5 V at the slow corner. The
+load is now 309 ohm. The preamplifier gain is 25.8 dB (slow) and 22.2 dB
+(fast, 12.9), under the gain of 20 that the offset
+budget assumed. Diode clamps on the loads kept the gain at 24.2 dB (fast)
+with a 448 ohm load, but they broke the operating point of mismatch
+samples and were removed. The offset row is still met at every corner,
+see the note on the systematic offset.

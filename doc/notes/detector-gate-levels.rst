@@ -41,3 +41,16 @@ negative, by 45 mV (typical), 56 mV (slow) and 39 mV (fast), because the
 clock buffer outputs ``k1`` and ``ck`` overshoot the 1.2 V rail for a few
 picoseconds on every ``cal_clk`` edge, through the gate-drain capacitance
 of their own devices. This is not fixed yet.
+
+Attempt 4 replaced the StrongARM by a double-tail comparator (see the
+note on the systematic offset). The input gates are unchanged, and
+``detstart`` now prints them on their own as ``sa_gate_max_v`` and
+``sa_gate_margin_v``. With ``iref`` open, in either supply order, they
+reach 0.737 V (typical), 0.667 V (slow) and 0.820 V (fast), a margin of
+0.46 V, 0.47 V and 0.44 V below vdd. ``lv_gate_margin_v`` is still
+negative, by 64 mV (typical), 59 mV (slow) and 62 mV (fast). The highest
+nodes are now the latch outputs ``o1`` and ``o2`` and the NAND latch output
+``q`` (1.26 V at the typical corner), then the clock inverters ``k1``,
+``ck`` and ``ckd`` (1.24 V to 1.25 V). Each overshoots the rail for a few
+picoseconds on a switching edge, through the gate-drain capacitance of the
+devices that drive it. This is not fixed yet.

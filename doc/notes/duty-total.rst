@@ -1,0 +1,49 @@
+Duty residual with the detector offset
+======================================
+
+What was seen
+-------------
+
+The locked goal adds the worst trimmed duty residual to the worst 3-sigma detector offset and holds
+the sum to 0.6%. The ``signoff run`` of the schematic gave 0.128% (``image``, slow corner, +15 mV
+clock offset) plus 0.482% (``detector``, fast corner, 30 samples), 0.611% in all.
+
+.. list-table:: Detector offset over 30 mismatch samples, % of duty
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - typical
+     - -0.023
+     - 0.117
+     - -0.375
+     - 0.330
+   * - slow
+     - -0.011
+     - 0.109
+     - -0.338
+     - 0.315
+   * - fast
+     - -0.026
+     - 0.152
+     - -0.482
+     - 0.430
+
+Cause
+-----
+
+The first cut of the detector had a 3-sigma offset of 0.27% at the fast corner, but its preamplifier
+saturated during start-up and broke the junction limits. The rework that fixed that (bipolar tail
+mirror, 309 ohm loads, double-tail comparator) lowered the preamplifier gain at the fast corner to
+about 13, so the comparator's own offset counts for more. The trimmed residual at the slow corner is
+one trim code, because the search ends one code off the null there.
+
+Fix
+---
+
+Attempt 1 is the design as run above and misses by 0.011%. The next attempt should raise the
+preamplifier gain at the fast corner back to 20 or more (a larger load with clamps that keep the
+operating point in every mismatch sample) or enlarge the comparator input devices.
