@@ -41,11 +41,15 @@ detector run and about 25 minutes for all of CI.
      - typical
      - 0.9 s
      - none
-   * - all of CI (``.ci/run``)
+   * - ``signoff run signoff/hoimux.toml``
      - every corner and sample
-     - CI_TIME
+     - 12 min 15 s (82 min of CPU)
+     - none
+   * - all of CI (``.ci/run`` in a fresh clone)
+     - every corner and sample
+     - 12 min 41 s (83 min of CPU)
      - 25 min
 
-The fast-corner ``whole`` run is over the plan's 6 minutes by about 5%. CI runs the 12 whole-circuit
-runs and the 90 detector samples in parallel, so the total stays near the time of two rounds of
-whole-circuit runs plus the detector samples.
+The fast-corner ``whole`` run is over the plan's 6 minutes by about 5%. ``signoff`` runs the 12
+whole-circuit runs, the 90 detector samples and the other benches in parallel on the 8 cores, so all
+of CI takes about half the plan's 25 minutes. On a 2-core machine it would take about 45 minutes.
