@@ -124,7 +124,7 @@ listed in ``signoff/pending``.
      - major
      - Fixed: ``vcmc`` sits one VBE below ``vcc`` and a shared 26 ohm resistor drops the stage-1
        loads, so the stage-1 device stays at 1.57, 1.65 and 1.45 V (typical, slow, fast) in
-       ``clockchain``.
+       ``clockchain`` on the schematic.
      - The junction printout of ``whole`` names the worst stage-1 device at each corner.
    * - T2
      - The chain's bandwidth shrinks the 20 GHz sine but not the DC trim, so one code moves the duty by
@@ -132,7 +132,8 @@ listed in ``signoff/pending``.
        against the 0.07% line of the duty budget.
      - minor
      - Fixed: a 40 ohm rsil tap over 60 ohm of rppd sets the step at 0.108, 0.120 and 0.101% per
-       code, a half step of at most 0.06%, with the range at least 3.15% each way.
+       code, a half step of at most 0.06%, with the range at least 3.15% each way (``clockchain``,
+       schematic).
      - ``clockchain`` prints the step at each corner; row ``duty_residual``.
    * - T3
      - Mismatch after the last limiting stage moves the detector null away from the crossing null: 1%
