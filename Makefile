@@ -3,14 +3,18 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test pytest sim signoff stimulus clean
+.PHONY: all deps test pytest sim signoff stimulus clean
 
 all: cosim
 
 include rtl/rtl.mk
 
+# Install the Python packages that the measurements and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+
 # Run the measurement tests
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Regenerate the committed DAC stimuli
@@ -18,11 +22,11 @@ stimulus:
 	$(PYTHON) benches/stimulus.py
 
 # Run the whole circuit at the typical corner
-sim: cosim
+sim: deps cosim
 	signoff sim signoff/hoimux.toml whole --corner typical
 
 # Run every sign-off configuration
-signoff: cosim
+signoff: deps cosim
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -30,7 +34,7 @@ signoff: cosim
 	done
 
 # Run what CI runs
-test: cosim pytest rtl-test signoff
+test: deps cosim pytest rtl-test signoff
 
 clean:
 	rm -rf build

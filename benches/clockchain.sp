@@ -104,7 +104,8 @@ save v(vcmc) v(clkp) v(clkn) v(clk_selp) v(clk_seln) v(clk3p) v(clk3n) v(trimp) 
 + @q.xclkbuf.xq2na.qnpn13g2[ic] @q.xclkbuf.xq2nb.qnpn13g2[ic] @q.xclkbuf.xq2nc.qnpn13g2[ic] @q.xclkbuf.xq2nd.qnpn13g2[ic]
 + @q.xclkbuf.xq3pa.qnpn13g2[ic] @q.xclkbuf.xq3pb.qnpn13g2[ic] @q.xclkbuf.xq3pc.qnpn13g2[ic] @q.xclkbuf.xq3pd.qnpn13g2[ic] @q.xclkbuf.xq3pe.qnpn13g2[ic]
 + @q.xclkbuf.xq3na.qnpn13g2[ic] @q.xclkbuf.xq3nb.qnpn13g2[ic] @q.xclkbuf.xq3nc.qnpn13g2[ic] @q.xclkbuf.xq3nd.qnpn13g2[ic] @q.xclkbuf.xq3ne.qnpn13g2[ic]
-+ @q.xcore.xqep1.qnpn13g2[ic] @q.xcore.xqep2.qnpn13g2[ic] @q.xcore.xqen1.qnpn13g2[ic] @q.xcore.xqen2.qnpn13g2[ic]
++ @q.xcore.xqep01.qnpn13g2[ic] @q.xcore.xqep02.qnpn13g2[ic] @q.xcore.xqep03.qnpn13g2[ic] @q.xcore.xqep04.qnpn13g2[ic] @q.xcore.xqep05.qnpn13g2[ic] @q.xcore.xqep06.qnpn13g2[ic] @q.xcore.xqep07.qnpn13g2[ic] @q.xcore.xqep08.qnpn13g2[ic] @q.xcore.xqep09.qnpn13g2[ic] @q.xcore.xqep10.qnpn13g2[ic] @q.xcore.xqep11.qnpn13g2[ic] @q.xcore.xqep12.qnpn13g2[ic]
++ @q.xcore.xqen01.qnpn13g2[ic] @q.xcore.xqen02.qnpn13g2[ic] @q.xcore.xqen03.qnpn13g2[ic] @q.xcore.xqen04.qnpn13g2[ic] @q.xcore.xqen05.qnpn13g2[ic] @q.xcore.xqen06.qnpn13g2[ic] @q.xcore.xqen07.qnpn13g2[ic] @q.xcore.xqen08.qnpn13g2[ic] @q.xcore.xqen09.qnpn13g2[ic] @q.xcore.xqen10.qnpn13g2[ic] @q.xcore.xqen11.qnpn13g2[ic] @q.xcore.xqen12.qnpn13g2[ic]
 echo "clockchain: transient, supply ramp and 11 windows of 600 ps"
 tran 0.1p 10.2n 0 0.5p
 echo "clockchain: transient done"
@@ -217,8 +218,8 @@ let quad_base_low = vecmin(live*v(clk_selp) + (1-live)*5)
 echo "quad_base_low = $&quad_base_low"
 
 * final follower current per side in the windows
-let iefp = @q.xcore.xqep1.qnpn13g2[ic] + @q.xcore.xqep2.qnpn13g2[ic]
-let iefn = @q.xcore.xqen1.qnpn13g2[ic] + @q.xcore.xqen2.qnpn13g2[ic]
+let iefp = @q.xcore.xqep01.qnpn13g2[ic] + @q.xcore.xqep02.qnpn13g2[ic] + @q.xcore.xqep03.qnpn13g2[ic] + @q.xcore.xqep04.qnpn13g2[ic] + @q.xcore.xqep05.qnpn13g2[ic] + @q.xcore.xqep06.qnpn13g2[ic] + @q.xcore.xqep07.qnpn13g2[ic] + @q.xcore.xqep08.qnpn13g2[ic] + @q.xcore.xqep09.qnpn13g2[ic] + @q.xcore.xqep10.qnpn13g2[ic] + @q.xcore.xqep11.qnpn13g2[ic] + @q.xcore.xqep12.qnpn13g2[ic]
+let iefn = @q.xcore.xqen01.qnpn13g2[ic] + @q.xcore.xqen02.qnpn13g2[ic] + @q.xcore.xqen03.qnpn13g2[ic] + @q.xcore.xqen04.qnpn13g2[ic] + @q.xcore.xqen05.qnpn13g2[ic] + @q.xcore.xqen06.qnpn13g2[ic] + @q.xcore.xqen07.qnpn13g2[ic] + @q.xcore.xqen08.qnpn13g2[ic] + @q.xcore.xqen09.qnpn13g2[ic] + @q.xcore.xqen10.qnpn13g2[ic] + @q.xcore.xqen11.qnpn13g2[ic] + @q.xcore.xqen12.qnpn13g2[ic]
 meas tran iefp_min min iefp from=3.7n to=10.2n
 meas tran iefn_min min iefn from=3.7n to=10.2n
 let ef_current_min_ma = min(iefp_min, iefn_min)*1e3

@@ -35,3 +35,7 @@ With attempt 3 and a 2 ns supply ramp that carries iref along, the TAS
 current is within 3% at 4.6 to 5.3 ns and within 1% at 5.6 ns (slow), 6.5 ns
 (typical) and 8.2 ns (fast). The last percent is the thermal time constant
 of the npn13G2 self-heating, about 5 ns, not the mirrors.
+
+The design testbench ``biasstart`` was a short deck that no sign-off bench or make target ran,
+and it has since been removed. Its figures stand as the
+record of those runs; the junction printout of ``whole`` now covers the same devices at every corner.

@@ -22,3 +22,7 @@ follower keeps the current density of the replica diode above it, so the
 VBE still cancels, and its collector resistor is halved to keep the same
 drop. The taps now measure 29 to 39 ohm (``vcmc``) and 33 to 36 ohm
 (``vcm``) over the three corners, for 2 mA more from vcc.
+
+The design testbench ``biasstart`` was a short deck that no sign-off bench or make target ran,
+and it has since been removed. Its figures stand as the
+record of those runs; the junction printout of ``whole`` now covers the same devices at every corner.

@@ -39,3 +39,7 @@ vcmc impedance, ohm  17.1      18.9      16.3
 ``vcmc`` needs no reference current, so it is the same with ``iref``
 absent. The TAS current still settles within 1 % at 6.5 ns (typical),
 5.6 ns (slow) and 8.2 ns (fast), as in the note on bias start-up time.
+
+The design testbench ``biasstart`` was a short deck that no sign-off bench or make target ran,
+and it has since been removed. Its figures stand as the
+record of those runs; the junction printout of ``whole`` now covers the same devices at every corner.

@@ -51,3 +51,7 @@ resistor is scaled with it (w=2.2u l=2u) so that the TAS current stays at
 
 Attempt 3 is kept. It gives 477 mVppd at the slow corner, against the
 specification's 400 mVppd, and 569 mVppd at the fast corner.
+
+The design testbench ``sigpath`` was a short deck that no sign-off bench or make target ran,
+and it has since been removed. Its figures stand as the
+record of those runs; the junction printout of ``whole`` now covers the same devices at every corner.
