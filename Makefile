@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps test pytest sim signoff stimulus clean
+.PHONY: all deps test pytest sim signoff stimulus mismatch budget clean
 
 all: cosim
 
@@ -24,6 +24,19 @@ stimulus:
 # Run the whole circuit at the typical corner
 sim: deps cosim
 	signoff sim signoff/hoimux.toml whole --corner typical
+
+# Run the image bench over whole-circuit mismatch samples and record them in doc/mismatch.rst
+JOBS ?= 4
+MISMATCH_SAMPLES ?= 20
+MISMATCH_NETLIST ?= schematic
+mismatch: deps cosim
+	signoff sim signoff/hoimux.toml image --corner typical --samples $(MISMATCH_SAMPLES) --at clock_offset=0.015 -j $(JOBS) --out build/mismatch/plus15
+	signoff sim signoff/hoimux.toml image --corner typical --samples $(MISMATCH_SAMPLES) --at clock_offset=-0.015 -j $(JOBS) --out build/mismatch/minus15
+	$(PYTHON) benches/mismatch.py "$(MISMATCH_NETLIST)" 15 build/mismatch/plus15 -15 build/mismatch/minus15
+
+# Run the image and duty at the reset code over mismatch samples, for the mismatch budget
+budget: deps cosim
+	signoff sim benches/design.toml budget --corner typical --samples 30 -j $(JOBS) --out build/budget
 
 # Run every sign-off configuration
 signoff: deps cosim

@@ -80,14 +80,31 @@ def measure(bench, folder):
     return figures
 
 
+def measure_budget(folder):
+    """Image and duty at the reset code, with the image as a complex ratio to the tone."""
+    wave = load(folder / "budget.txt", required=["v(outp)", "v(outn)", "v(xdut.clk_selp)", "v(xdut.clk_seln)"])
+    wave.covers(UNTRIMMED[0], UNTRIMMED[1] + 2 * spectrum.SLOT)
+    tone = TONE_BINS["image"]
+    rising, falling = duty.crossings(wave.time, wave["v(xdut.clk_selp)"] - wave["v(xdut.clk_seln)"])
+    delay, sinad, samples = record(wave, UNTRIMMED, tone, rising)
+    ratio = spectrum.image_ratio(samples, tone, IMAGE_BIN)
+    return {
+        "image_rejection_db": spectrum.rejection_db(samples, tone, IMAGE_BIN),
+        "image_ratio_re_pct": 100 * ratio.real,
+        "image_ratio_im_pct": 100 * ratio.imag,
+        "duty_signed_pct": duty.duty_pct(rising, falling, *UNTRIMMED) - 50.0,
+        "output_delay_ps": delay * 1e12,
+    }
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in TONE_BINS:
-        sys.exit("usage: post.py whole|image")
+    if len(sys.argv) != 2 or sys.argv[1] not in (*TONE_BINS, "budget"):
+        sys.exit("usage: post.py whole|image|budget")
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"measuring {bench} in {folder}", file=sys.stderr)
     try:
-        figures = measure(bench, folder)
+        figures = measure_budget(folder) if bench == "budget" else measure(bench, folder)
     except WaveformError as error:
         sys.exit(f"post.py {bench}: {error}")
     for name, value in figures.items():

@@ -95,3 +95,32 @@ def test_slots_outside_record_fail():
 def test_grid_refuses_a_wrong_clock():
     with pytest.raises(WaveformError):
         spectrum.grid_origin(np.array([0.0, 50e-12, 120e-12, 150e-12]))
+
+
+def test_image_ratio_of_gain_mismatch():
+    # A 2% gain step between even and odd samples is a (-1)^n modulation of 1%.
+    n = np.arange(128)
+    tone = np.cos(2 * np.pi * 47 * n / 128 + 0.3)
+    gain = np.where(n % 2 == 0, 1.01, 0.99)
+    ratio = spectrum.image_ratio(tone * gain, 47, 17)
+    assert ratio == pytest.approx(0.01, abs=1e-9)
+
+
+def test_image_ratio_sign_follows_the_larger_channel():
+    n = np.arange(128)
+    tone = np.sin(2 * np.pi * 47 * n / 128)
+    low_even = spectrum.image_ratio(tone * np.where(n % 2 == 0, 0.98, 1.02), 47, 17)
+    high_even = spectrum.image_ratio(tone * np.where(n % 2 == 0, 1.02, 0.98), 47, 17)
+    assert low_even.real == pytest.approx(-0.02, abs=1e-9)
+    assert high_even.real == pytest.approx(0.02, abs=1e-9)
+
+
+def test_image_ratio_refuses_bins_that_are_no_image_pair():
+    n = np.arange(128)
+    with pytest.raises(WaveformError):
+        spectrum.image_ratio(np.cos(2 * np.pi * 47 * n / 128), 47, 18)
+
+
+def test_image_ratio_refuses_a_silent_tone():
+    with pytest.raises(WaveformError):
+        spectrum.image_ratio(np.zeros(128), 47, 17)

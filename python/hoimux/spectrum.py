@@ -69,6 +69,17 @@ def rejection_db(samples, tone_bin, image_bin):
     return 10 * np.log10(power[tone_bin] / power[image_bin])
 
 
+def image_ratio(samples, tone_bin, image_bin):
+    """Complex image over the conjugate tone, the error of a (-1)^n modulation of the signal."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples)
+    if image_bin + tone_bin != samples.size // 2:
+        raise WaveformError(f"bin {image_bin} is not the image of bin {tone_bin}")
+    if spectrum[tone_bin] == 0:
+        raise WaveformError("no signal in the tone bin")
+    return spectrum[image_bin] / np.conj(spectrum[tone_bin])
+
+
 def amplitude(samples, tone_bin):
     """Peak amplitude of the tone."""
     return np.sqrt(2 * power_spectrum(samples)[tone_bin])
