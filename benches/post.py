@@ -13,7 +13,7 @@ from hoimux import duty, junction, logic, spectrum  # noqa: E402
 from hoimux.waveform import WaveformError, load  # noqa: E402
 
 UNTRIMMED = (4.0e-9, 7.2e-9)
-TRIMMED = (28.0e-9, 31.2e-9)
+TRIMMED = (25.0e-9, 28.2e-9)
 RELEASE = 8.0e-9
 TONE_BINS = {"whole": 3, "image": 47}
 IMAGE_BIN = 17

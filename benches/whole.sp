@@ -3,7 +3,7 @@ whole circuit at 937.5 MHz with a +15 mV clock offset
 .include benches/stim/dac_937m.inc
 .include benches/circuit.inc
 .option method=gear reltol=1e-4
-.tran 0.5p 31.3n 0 1p
+.tran 0.5p 28.3n 0 1p
 
 .control
 set num_threads=1

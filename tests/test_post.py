@@ -96,3 +96,41 @@ def test_truncated_waveform_fails(tmp_path):
     code, figures, error = run(tmp_path, "image")
     assert code != 0 and not figures
     assert "spans" in error
+
+
+def write_budget(folder, duty):
+    samples = codes(47) * 0.25
+    time, output, clock = interleaved(samples, duty=duty, start=50e-12, repeats=3, step=0.25e-12)
+    with open(folder / "budget.txt", "w") as handle:
+        handle.write(" time v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln)\n")
+        for row in zip(time, 3.0 + output / 2, 3.0 - output / 2, 2.3 + clock / 2, 2.3 - clock / 2):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def test_budget_figures_follow_the_duty(tmp_path):
+    long_high, short_high = tmp_path / "long", tmp_path / "short"
+    long_high.mkdir()
+    short_high.mkdir()
+    write_budget(long_high, 0.51)
+    write_budget(short_high, 0.49)
+    code_long, long_figures, _ = run(long_high, "budget")
+    code_short, short_figures, _ = run(short_high, "budget")
+    print(long_figures, short_figures)
+    assert code_long == 0 and code_short == 0
+    assert long_figures["duty_signed_pct"] == pytest.approx(1.0, abs=0.01)
+    assert short_figures["duty_signed_pct"] == pytest.approx(-1.0, abs=0.01)
+
+    # A duty error is a (-1)^n modulation whose image ratio changes sign with the error
+    assert long_figures["image_ratio_re_pct"] * short_figures["image_ratio_re_pct"] < 0
+    magnitude = np.hypot(long_figures["image_ratio_re_pct"], long_figures["image_ratio_im_pct"])
+    assert magnitude == pytest.approx(10 ** (-long_figures["image_rejection_db"] / 20) * 100, rel=1e-3)
+
+
+def test_budget_without_clock_fails(tmp_path):
+    write_budget(tmp_path, 0.5)
+    path = tmp_path / "budget.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = " time v(outp) v(outn) v(clkp) v(clkn)"
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run(tmp_path, "budget")
+    assert code != 0 and not figures
