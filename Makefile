@@ -8,6 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 all: cosim
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # Install the Python packages that the measurements and tests import
 deps:
@@ -36,7 +37,10 @@ mismatch: deps cosim
 
 # Run the image and duty at the reset code over mismatch samples, for the mismatch budget
 budget: deps cosim
-	signoff sim benches/design.toml budget --corner typical --samples 30 -j $(JOBS) --out build/budget
+	signoff sim benches/design.toml budget --corner typical --out build/budget/nominal
+	signoff sim benches/design.toml budget --corner typical --at clock_offset=0.015 --out build/budget/offset
+	signoff sim benches/design.toml budget --corner typical --samples 30 -j $(JOBS) --out build/budget/samples
+	$(PYTHON) benches/budget.py build/budget/nominal build/budget/offset build/budget/samples
 
 # Run every sign-off configuration
 signoff: deps cosim

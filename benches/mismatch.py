@@ -13,28 +13,31 @@ TARGET_DB = 34.0
 LINE = re.compile(r"^([a-z0-9_]+) = ([-+0-9.eE]+|inf|nan)\s*$")
 
 
-def read_sample(log):
-    """Figures that one sample's run log printed."""
+def read_sample(folder):
+    """Figures that one sample's deck and post script printed."""
     values = {}
-    for line in log.read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if not path.is_file():
+            sys.exit(f"{path}: missing")
+        for line in path.read_text().splitlines():
+            match = LINE.match(line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
     missing = [name for name in FIGURES if name not in values]
     if missing:
-        sys.exit(f"{log}: no {', '.join(missing)}")
+        sys.exit(f"{folder}: no {', '.join(missing)}")
     return values
 
 
 def samples(folder):
     """Run logs of every sample below one signoff sim folder, in sample order."""
-    logs = {}
-    for log in folder.glob("spec/image/*sample_*/run.log"):
-        number = int(re.search(r"sample_(\d+)", log.parent.name).group(1))
-        logs[number] = log
-    if not logs:
-        sys.exit(f"{folder}: no sample run logs")
-    return [(number, read_sample(logs[number])) for number in sorted(logs)]
+    runs = {}
+    for run in folder.glob("spec/image/*sample_*"):
+        runs[int(re.search(r"sample_(\d+)", run.name).group(1))] = run
+    if not runs:
+        sys.exit(f"{folder}: no sample runs")
+    return [(number, read_sample(runs[number])) for number in sorted(runs)]
 
 
 def image_statistic(rejections_db):

@@ -138,24 +138,4 @@ XQDNF dump_n vcasc cas_dn gnd npn13G2 Nx=1  $ same
 XQDNG dump_n vcasc cas_dn gnd npn13G2 Nx=1  $ same
 XQDNH dump_n vcasc cas_dn gnd npn13G2 Nx=1  $ same
 
-* wire loads
-XCKP clkp gnd cparasitic c=10f  $ stage-3 output to follower bases
-XCKN clkn gnd cparasitic c=10f
-XCEP ef_sinkp gnd cparasitic c=25f  $ follower emitters and sink wire
-XCEN ef_sinkn gnd cparasitic c=25f
-XCSP clk_selp gnd cparasitic c=60f  $ balanced taps to 32 quad bases
-XCSN clk_seln gnd cparasitic c=60f
-XC1P i1p gnd cparasitic c=20f  $ quad emitter rails
-XC1N i1n gnd cparasitic c=20f
-XC2P i2p gnd cparasitic c=20f
-XC2N i2n gnd cparasitic c=20f
-XCOP cas_op gnd cparasitic c=25f  $ quad collectors to cascode emitters
-XCON cas_on gnd cparasitic c=25f
-XCDP cas_dp gnd cparasitic c=25f
-XCDN cas_dn gnd cparasitic c=25f
-XCBS vcasc gnd cparasitic c=10f  $ cascode base rail
-XCQP outp gnd cparasitic c=15f  $ output collectors to pad wire
-XCQN outn gnd cparasitic c=15f
-XCUP dump_p gnd cparasitic c=10f
-XCUN dump_n gnd cparasitic c=10f
 .ends core
