@@ -21,10 +21,12 @@ wrdata whole.txt v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln) v(vcc) i(vvcc
 * The drawn core's devices carry no probe names, so the current is estimated from the dip of each
 * follower's VBE below its mean. Ohmic drops deepen the dip, so the estimate reads low.
 let vt = v(thermal)[0]
-meas tran vbe_p_mean avg v(xdut.clk3p,xdut.ef_sinkp) from=4n to=28.2n
-meas tran vbe_n_mean avg v(xdut.clk3n,xdut.ef_sinkn) from=4n to=28.2n
-meas tran vbe_p_min min v(xdut.clk3p,xdut.ef_sinkp) from=4n to=28.2n
-meas tran vbe_n_min min v(xdut.clk3n,xdut.ef_sinkn) from=4n to=28.2n
+let vbe_p = v(xdut.clk3p) - v(xdut.ef_sinkp)
+let vbe_n = v(xdut.clk3n) - v(xdut.ef_sinkn)
+meas tran vbe_p_mean avg vbe_p from=4n to=28.2n
+meas tran vbe_n_mean avg vbe_n from=4n to=28.2n
+meas tran vbe_p_min min vbe_p from=4n to=28.2n
+meas tran vbe_n_min min vbe_n from=4n to=28.2n
 let dip = vbe_p_mean - vbe_p_min
 if vbe_n_mean - vbe_n_min > dip
   let dip = vbe_n_mean - vbe_n_min
