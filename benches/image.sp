@@ -3,7 +3,7 @@ whole circuit at 14.6875 GHz, clock offset set by the rows
 .include benches/stim/dac_14g.inc
 .include benches/circuit.inc
 .option method=gear reltol=1e-4
-.tran 0.5p 28.3n 0 1p
+.tran 0.5p 28.3n 0 2p
 
 .control
 set num_threads=1

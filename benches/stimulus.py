@@ -13,6 +13,10 @@ EDGE = 10e-12
 FULL_SCALE = 0.35
 TONES = {"dac_937m": 3, "dac_14g": 47}
 
+# The DACs idle at mid code outside the two records and run from 0.5 ns before each, so the
+# calibration between them sees idle DACs, as at start-up, and the run takes larger steps there.
+ACTIVE = ((3.5e-9, 7.3e-9), (24.5e-9, 28.3e-9))
+
 
 def codes(tone_bin, bits=8, phase=0.3):
     """8-bit codes of a coherent full-scale tone at 40 GS/s, as +/-1."""
@@ -22,13 +26,24 @@ def codes(tone_bin, bits=8, phase=0.3):
     return (np.round((ideal + 1) / 2 * (levels - 1)) / (levels - 1)) * 2 - 1
 
 
+def level(values, index, period):
+    """Sample `index` of the repeated sequence, or mid code where the DAC idles."""
+    start = index * period
+    if any(first <= start and start + period <= last for first, last in ACTIVE):
+        return values[index % values.size]
+    return 0.0
+
+
 def pwl(values, period):
     """An NRZ PWL source with 10 ps edges that changes at multiples of `period`."""
-    points = [(0.0, values[0])]
+    points = [(0.0, level(values, 0, period))]
     for index in range(1, int(STOP / period)):
         time = index * period
-        points.append((time - EDGE / 2, values[(index - 1) % values.size]))
-        points.append((time + EDGE / 2, values[index % values.size]))
+        before, after = level(values, index - 1, period), level(values, index, period)
+        if before == after and points[-1][1] == after:
+            continue
+        points.append((time - EDGE / 2, before))
+        points.append((time + EDGE / 2, after))
     return " ".join(f"{time * 1e12:.1f}p {value:.6f}" for time, value in points)
 
 

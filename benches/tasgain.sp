@@ -30,13 +30,21 @@ vq vquad 0 {vdd - 2.0}
 
 .control
 set num_threads=1
-echo "tasgain: small-signal gain at 1 GHz"
+* Take the image of a gain and phase mismatch at the tone of the image bench and at 1 GHz
+echo "tasgain: small-signal gain at 1 GHz and 14.6875 GHz"
 ac lin 1 1g 1g
-let g1 = abs(i(vc1p) - i(vc1n))
-let g2 = abs(i(vc2p) - i(vc2n))
-let mismatch = 100*(g1 - g2)/(g1 + g2)
-let transconductance = 1000*(g1 + g2)/2
+let ratio = (i(vc1p) - i(vc1n) - i(vc2p) + i(vc2n))/(i(vc1p) - i(vc1n) + i(vc2p) - i(vc2n))
+let low = 100*abs(ratio)
+let transconductance = 500*abs(i(vc1p) - i(vc1n) + i(vc2p) - i(vc2n))
 echo "tas_transconductance_ma_per_v = $&transconductance"
-echo "tas_gain_mismatch_pct = $&mismatch"
+echo "tas_mismatch_1g_pct = $&low"
+ac lin 1 14.6875g 14.6875g
+let ratio = (i(vc1p) - i(vc1n) - i(vc2p) + i(vc2n))/(i(vc1p) - i(vc1n) + i(vc2p) - i(vc2n))
+let high = 100*abs(ratio)
+let real_high = 100*real(ratio)
+let imag_high = 100*imag(ratio)
+echo "tas_mismatch_14g_pct = $&high"
+echo "tas_mismatch_14g_real_pct = $&real_high"
+echo "tas_mismatch_14g_imag_pct = $&imag_high"
 .endc
 .end
