@@ -90,22 +90,24 @@ vosn srcn sinn pwl(0 0 4200p 0 4220p 0 4800p 0 4820p 0 5400p 0 5420p 0 6000p 0 6
 + 7200p -0.015 7220p -0.015 7800p -0.015 7820p -0.015 8400p -0.015 8420p 0.015 9000p 0.015
 + 9020p 0.015 9600p 0.015 9620p 0.015)
 
+* thermal voltage of the run, for the follower current estimate
+bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vcmc) v(clkp) v(clkn) v(clk_selp) v(clk_seln) v(clk3p) v(clk3n) v(trimp) v(trimn) v(vcc)
 + v(xclkbuf.s1p) v(xclkbuf.s1n) v(xclkbuf.d1p) v(xclkbuf.d1n) v(xclkbuf.t1) v(xclkbuf.e1p) v(xclkbuf.e1n)
-+ v(xclkbuf.s2p) v(xclkbuf.s2n) v(xclkbuf.t2) v(xclkbuf.t3)
++ v(xclkbuf.s2p) v(xclkbuf.s2n) v(xclkbuf.d2p) v(xclkbuf.d2n) v(xclkbuf.t2) v(xclkbuf.t3)
 + v(xclkbuf.cmf) v(xclkbuf.cmx) v(xclkbuf.repn)
 + v(ib_clk) v(ib_dac) v(xtrimdac.nref) v(xtrimdac.railp) v(xtrimdac.railn)
 + @q.xclkbuf.xq1pa.qnpn13g2[ic] @q.xclkbuf.xq1pb.qnpn13g2[ic] @q.xclkbuf.xq1pc.qnpn13g2[ic] @q.xclkbuf.xq1pd.qnpn13g2[ic]
 + @q.xclkbuf.xq1na.qnpn13g2[ic] @q.xclkbuf.xq1nb.qnpn13g2[ic] @q.xclkbuf.xq1nc.qnpn13g2[ic] @q.xclkbuf.xq1nd.qnpn13g2[ic]
-+ @q.xclkbuf.xq2pa.qnpn13g2[ic] @q.xclkbuf.xq2pb.qnpn13g2[ic] @q.xclkbuf.xq2pc.qnpn13g2[ic] @q.xclkbuf.xq2pd.qnpn13g2[ic]
-+ @q.xclkbuf.xq2na.qnpn13g2[ic] @q.xclkbuf.xq2nb.qnpn13g2[ic] @q.xclkbuf.xq2nc.qnpn13g2[ic] @q.xclkbuf.xq2nd.qnpn13g2[ic]
-+ @q.xclkbuf.xq3pa.qnpn13g2[ic] @q.xclkbuf.xq3pb.qnpn13g2[ic] @q.xclkbuf.xq3pc.qnpn13g2[ic] @q.xclkbuf.xq3pd.qnpn13g2[ic] @q.xclkbuf.xq3pe.qnpn13g2[ic]
-+ @q.xclkbuf.xq3na.qnpn13g2[ic] @q.xclkbuf.xq3nb.qnpn13g2[ic] @q.xclkbuf.xq3nc.qnpn13g2[ic] @q.xclkbuf.xq3nd.qnpn13g2[ic] @q.xclkbuf.xq3ne.qnpn13g2[ic]
-+ @q.xcore.xqep01.qnpn13g2[ic] @q.xcore.xqep02.qnpn13g2[ic] @q.xcore.xqep03.qnpn13g2[ic] @q.xcore.xqep04.qnpn13g2[ic] @q.xcore.xqep05.qnpn13g2[ic] @q.xcore.xqep06.qnpn13g2[ic] @q.xcore.xqep07.qnpn13g2[ic] @q.xcore.xqep08.qnpn13g2[ic] @q.xcore.xqep09.qnpn13g2[ic] @q.xcore.xqep10.qnpn13g2[ic] @q.xcore.xqep11.qnpn13g2[ic] @q.xcore.xqep12.qnpn13g2[ic]
-+ @q.xcore.xqen01.qnpn13g2[ic] @q.xcore.xqen02.qnpn13g2[ic] @q.xcore.xqen03.qnpn13g2[ic] @q.xcore.xqen04.qnpn13g2[ic] @q.xcore.xqen05.qnpn13g2[ic] @q.xcore.xqen06.qnpn13g2[ic] @q.xcore.xqen07.qnpn13g2[ic] @q.xcore.xqen08.qnpn13g2[ic] @q.xcore.xqen09.qnpn13g2[ic] @q.xcore.xqen10.qnpn13g2[ic] @q.xcore.xqen11.qnpn13g2[ic] @q.xcore.xqen12.qnpn13g2[ic]
++ @q.xclkbuf.xq2pa.qnpn13g2[ic] @q.xclkbuf.xq2pb.qnpn13g2[ic] @q.xclkbuf.xq2pc.qnpn13g2[ic] @q.xclkbuf.xq2pd.qnpn13g2[ic] @q.xclkbuf.xq2pe.qnpn13g2[ic] @q.xclkbuf.xq2pf.qnpn13g2[ic] @q.xclkbuf.xq2pg.qnpn13g2[ic] @q.xclkbuf.xq2ph.qnpn13g2[ic]
++ @q.xclkbuf.xq2na.qnpn13g2[ic] @q.xclkbuf.xq2nb.qnpn13g2[ic] @q.xclkbuf.xq2nc.qnpn13g2[ic] @q.xclkbuf.xq2nd.qnpn13g2[ic] @q.xclkbuf.xq2ne.qnpn13g2[ic] @q.xclkbuf.xq2nf.qnpn13g2[ic] @q.xclkbuf.xq2ng.qnpn13g2[ic] @q.xclkbuf.xq2nh.qnpn13g2[ic]
++ @q.xclkbuf.xq3pa.qnpn13g2[ic] @q.xclkbuf.xq3pb.qnpn13g2[ic] @q.xclkbuf.xq3pc.qnpn13g2[ic] @q.xclkbuf.xq3pd.qnpn13g2[ic] @q.xclkbuf.xq3pe.qnpn13g2[ic] @q.xclkbuf.xq3pf.qnpn13g2[ic] @q.xclkbuf.xq3pg.qnpn13g2[ic] @q.xclkbuf.xq3ph.qnpn13g2[ic] @q.xclkbuf.xq3pi.qnpn13g2[ic] @q.xclkbuf.xq3pj.qnpn13g2[ic]
++ @q.xclkbuf.xq3na.qnpn13g2[ic] @q.xclkbuf.xq3nb.qnpn13g2[ic] @q.xclkbuf.xq3nc.qnpn13g2[ic] @q.xclkbuf.xq3nd.qnpn13g2[ic] @q.xclkbuf.xq3ne.qnpn13g2[ic] @q.xclkbuf.xq3nf.qnpn13g2[ic] @q.xclkbuf.xq3ng.qnpn13g2[ic] @q.xclkbuf.xq3nh.qnpn13g2[ic] @q.xclkbuf.xq3ni.qnpn13g2[ic] @q.xclkbuf.xq3nj.qnpn13g2[ic]
++ v(ef_sinkp) v(ef_sinkn) v(thermal)
 echo "clockchain: transient, supply ramp and 11 windows of 600 ps"
 tran 0.1p 10.2n 0 0.5p
 echo "clockchain: transient done"
@@ -143,22 +145,22 @@ end
 let live = tvec gt 4n
 let ic1p = @q.xclkbuf.xq1pa.qnpn13g2[ic] + @q.xclkbuf.xq1pb.qnpn13g2[ic] + @q.xclkbuf.xq1pc.qnpn13g2[ic] + @q.xclkbuf.xq1pd.qnpn13g2[ic]
 let ic1n = @q.xclkbuf.xq1na.qnpn13g2[ic] + @q.xclkbuf.xq1nb.qnpn13g2[ic] + @q.xclkbuf.xq1nc.qnpn13g2[ic] + @q.xclkbuf.xq1nd.qnpn13g2[ic]
-let ic2p = @q.xclkbuf.xq2pa.qnpn13g2[ic] + @q.xclkbuf.xq2pb.qnpn13g2[ic] + @q.xclkbuf.xq2pc.qnpn13g2[ic] + @q.xclkbuf.xq2pd.qnpn13g2[ic]
-let ic2n = @q.xclkbuf.xq2na.qnpn13g2[ic] + @q.xclkbuf.xq2nb.qnpn13g2[ic] + @q.xclkbuf.xq2nc.qnpn13g2[ic] + @q.xclkbuf.xq2nd.qnpn13g2[ic]
+let ic2p = @q.xclkbuf.xq2pa.qnpn13g2[ic] + @q.xclkbuf.xq2pb.qnpn13g2[ic] + @q.xclkbuf.xq2pc.qnpn13g2[ic] + @q.xclkbuf.xq2pd.qnpn13g2[ic] + @q.xclkbuf.xq2pe.qnpn13g2[ic] + @q.xclkbuf.xq2pf.qnpn13g2[ic] + @q.xclkbuf.xq2pg.qnpn13g2[ic] + @q.xclkbuf.xq2ph.qnpn13g2[ic]
+let ic2n = @q.xclkbuf.xq2na.qnpn13g2[ic] + @q.xclkbuf.xq2nb.qnpn13g2[ic] + @q.xclkbuf.xq2nc.qnpn13g2[ic] + @q.xclkbuf.xq2nd.qnpn13g2[ic] + @q.xclkbuf.xq2ne.qnpn13g2[ic] + @q.xclkbuf.xq2nf.qnpn13g2[ic] + @q.xclkbuf.xq2ng.qnpn13g2[ic] + @q.xclkbuf.xq2nh.qnpn13g2[ic]
 let on1p = live * (ic1p gt 0.4e-3)
 let on1n = live * (ic1n gt 0.4e-3)
-let on2p = live * (ic2p gt 0.6e-3)
-let on2n = live * (ic2n gt 0.6e-3)
-let ic3p = @q.xclkbuf.xq3pa.qnpn13g2[ic] + @q.xclkbuf.xq3pb.qnpn13g2[ic] + @q.xclkbuf.xq3pc.qnpn13g2[ic]
-let ic3p = ic3p + @q.xclkbuf.xq3pd.qnpn13g2[ic] + @q.xclkbuf.xq3pe.qnpn13g2[ic]
-let ic3n = @q.xclkbuf.xq3na.qnpn13g2[ic] + @q.xclkbuf.xq3nb.qnpn13g2[ic] + @q.xclkbuf.xq3nc.qnpn13g2[ic]
-let ic3n = ic3n + @q.xclkbuf.xq3nd.qnpn13g2[ic] + @q.xclkbuf.xq3ne.qnpn13g2[ic]
+let on2p = live * (ic2p gt 1e-3)
+let on2n = live * (ic2n gt 1e-3)
+let ic3p = @q.xclkbuf.xq3pa.qnpn13g2[ic] + @q.xclkbuf.xq3pb.qnpn13g2[ic] + @q.xclkbuf.xq3pc.qnpn13g2[ic] + @q.xclkbuf.xq3pd.qnpn13g2[ic] + @q.xclkbuf.xq3pe.qnpn13g2[ic]
+let ic3p = ic3p + @q.xclkbuf.xq3pf.qnpn13g2[ic] + @q.xclkbuf.xq3pg.qnpn13g2[ic] + @q.xclkbuf.xq3ph.qnpn13g2[ic] + @q.xclkbuf.xq3pi.qnpn13g2[ic] + @q.xclkbuf.xq3pj.qnpn13g2[ic]
+let ic3n = @q.xclkbuf.xq3na.qnpn13g2[ic] + @q.xclkbuf.xq3nb.qnpn13g2[ic] + @q.xclkbuf.xq3nc.qnpn13g2[ic] + @q.xclkbuf.xq3nd.qnpn13g2[ic] + @q.xclkbuf.xq3ne.qnpn13g2[ic]
+let ic3n = ic3n + @q.xclkbuf.xq3nf.qnpn13g2[ic] + @q.xclkbuf.xq3ng.qnpn13g2[ic] + @q.xclkbuf.xq3nh.qnpn13g2[ic] + @q.xclkbuf.xq3ni.qnpn13g2[ic] + @q.xclkbuf.xq3nj.qnpn13g2[ic]
 let on3p = live * (ic3p gt 1e-3)
 let on3n = live * (ic3n gt 1e-3)
 let vce1p = v(xclkbuf.s1n) - v(xclkbuf.d1p)
 let vce1n = v(xclkbuf.s1p) - v(xclkbuf.d1n)
-let vce2p = v(xclkbuf.s2n) - v(xclkbuf.t2)
-let vce2n = v(xclkbuf.s2p) - v(xclkbuf.t2)
+let vce2p = v(xclkbuf.s2n) - v(xclkbuf.d2p)
+let vce2n = v(xclkbuf.s2p) - v(xclkbuf.d2n)
 let vce3p = v(clk3n) - v(xclkbuf.t3)
 let vce3n = v(clk3p) - v(xclkbuf.t3)
 let vce_on_stage1 = max(vecmax(vce1p*on1p), vecmax(vce1n*on1n))
@@ -217,13 +219,22 @@ echo "quad_base_high = $&quad_base_high"
 let quad_base_low = vecmin(live*v(clk_selp) + (1-live)*5)
 echo "quad_base_low = $&quad_base_low"
 
-* final follower current per side in the windows
-let iefp = @q.xcore.xqep01.qnpn13g2[ic] + @q.xcore.xqep02.qnpn13g2[ic] + @q.xcore.xqep03.qnpn13g2[ic] + @q.xcore.xqep04.qnpn13g2[ic] + @q.xcore.xqep05.qnpn13g2[ic] + @q.xcore.xqep06.qnpn13g2[ic] + @q.xcore.xqep07.qnpn13g2[ic] + @q.xcore.xqep08.qnpn13g2[ic] + @q.xcore.xqep09.qnpn13g2[ic] + @q.xcore.xqep10.qnpn13g2[ic] + @q.xcore.xqep11.qnpn13g2[ic] + @q.xcore.xqep12.qnpn13g2[ic]
-let iefn = @q.xcore.xqen01.qnpn13g2[ic] + @q.xcore.xqen02.qnpn13g2[ic] + @q.xcore.xqen03.qnpn13g2[ic] + @q.xcore.xqen04.qnpn13g2[ic] + @q.xcore.xqen05.qnpn13g2[ic] + @q.xcore.xqen06.qnpn13g2[ic] + @q.xcore.xqen07.qnpn13g2[ic] + @q.xcore.xqen08.qnpn13g2[ic] + @q.xcore.xqen09.qnpn13g2[ic] + @q.xcore.xqen10.qnpn13g2[ic] + @q.xcore.xqen11.qnpn13g2[ic] + @q.xcore.xqen12.qnpn13g2[ic]
-meas tran iefp_min min iefp from=3.7n to=10.2n
-meas tran iefn_min min iefn from=3.7n to=10.2n
-let ef_current_min_ma = min(iefp_min, iefn_min)*1e3
-echo "ef_current_min_ma = $&ef_current_min_ma"
+* final follower current against its mean in the windows
+* The drawn core's devices carry no probe names, so the current is estimated from the dip of each
+* follower's VBE below its mean. Ohmic drops deepen the dip, so the estimate reads low.
+let vt = v(thermal)[0]
+let vbe_p = v(clk3p) - v(ef_sinkp)
+let vbe_n = v(clk3n) - v(ef_sinkn)
+meas tran vbe_p_mean avg vbe_p from=3.7n to=10.2n
+meas tran vbe_n_mean avg vbe_n from=3.7n to=10.2n
+meas tran vbe_p_min min vbe_p from=3.7n to=10.2n
+meas tran vbe_n_min min vbe_n from=3.7n to=10.2n
+let dip = vbe_p_mean - vbe_p_min
+if vbe_n_mean - vbe_n_min > dip
+  let dip = vbe_n_mean - vbe_n_min
+end
+let ef_current_ratio_min = exp(-dip/vt)
+echo "ef_current_ratio_min = $&ef_current_ratio_min"
 
 * duty and mean over the last 200 ps of each window
 linearize v(clk_selp) v(clk_seln) v(clk3p) v(clk3n) v(trimp) v(trimn) v(ib_clk) v(ib_dac)

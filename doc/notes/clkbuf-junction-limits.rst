@@ -113,3 +113,25 @@ forward bias in stage 1 at any corner), and the stage-1 tail node rises
 with ``vcmc``, so the 4 mA tail has more headroom than before. The worst
 stage-2 VCE, now 1.65 V at the slow corner, is the margin that limits any
 further drop of the stage-1 loads.
+
+Attempt 4
+---------
+
+The trim moved to the stage-2 loads, and stage 2 is now degenerated (40 ohm
+per side with a 0.2 pF emitter capacitor, 10 mA, see the note on the trim
+injection point). The testbench now takes the stage-2 VCE from each side's
+own emitter node and sums the eight instances per side for the current that
+decides whether a device conducts.
+The common drop of the stage-2 loads is 45 ohm at the larger tail, and the
+stage-1 drop is 30 ohm now that the trim current no longer flows in it.
+
+One ``clockchain`` run per corner, final cell, schematic, in volts:
+
+============================== ======= ======= ======= =======
+Figure                         limit   typical slow    fast
+============================== ======= ======= ======= =======
+conducting VCE, worst          1.8     1.59    1.67    1.50
+off VCE, worst                 2.0     1.50    1.59    1.32
+``XQCF`` VCE                   1.4     0.99    1.06    0.86
+base-collector forward, worst  0.4     0.04    0.00    0.13
+============================== ======= ======= ======= =======

@@ -167,3 +167,16 @@ at 3 sigma by the single-device sensitivities. Neither the final followers
 nor the quad belong to the clock buffer, so the 3-sigma null difference
 stays far over 0.1 % until the ``core`` followers are built from more
 separate instances.
+
+Attempt 4
+---------
+
+The core's final followers are now twelve separate Nx=1 instances per side,
+and the trim moved to the input of stage 3 with a linear stage 2 (see the
+note on the trim injection point), where the clock offset and every offset
+ahead of stage 3 share the trim's ratio of mean to crossing duty. The
+``clocknull`` testbench prints the null difference of each mismatch sample at
++15 mV and -15 mV. Over 30 samples at the typical corner (schematic) its mean
+is +0.023 % and +0.010 % and its sigma 0.148 % and 0.146 %, 0.44 % at 3 sigma.
+It still follows the followers' offset (0.043 % per mV, correlation 0.88), so
+the remaining fix is in the ``core`` cell.

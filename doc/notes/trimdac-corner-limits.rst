@@ -101,3 +101,28 @@ filter load (the fast ones with the earlier 2.6 kohm load), the others the
 final cell of this round, which also carries the junction and mismatch
 changes of the clock buffer. Its split stage-1 devices load the stage-1
 outputs more and lower the step by about 6 %.
+
+Attempt 4
+---------
+
+The trim now enters the stage-2 loads of the clock buffer (see the note on
+the trim injection point), where one code is worth less duty than at the
+stage-1 taps, so the unit current rises from 8.3 to 12.5 uA. Eight units in
+the reference diode instead of twelve gave 12.5 uA, but the ``bias`` pin then
+reached 1.4995 V at the slow corner (``clockchain``, schematic), at the 1.5 V
+that the bias source needs. Every unit source and the reference diode are
+now 1.5 um wide per unit instead of 1 um, so the reference runs at its
+earlier current density and the pin stays at 1.45 V.
+
+One ``clockchain`` run per corner, schematic, final cell:
+
+======================== ======= ======= ======= =======
+Figure                   limit   typical slow    fast
+======================== ======= ======= ======= =======
+trim range up, %         3.0     3.38    3.67    3.21
+trim range down, %       3.0     3.54    3.96    3.32
+trim step, %                     0.110   0.121   0.104
+half step, %             0.07    0.055   0.061   0.052
+``bias`` pin, worst, V   1.5     1.29    1.45    1.12
+trim settling, ps                500     500     500
+======================== ======= ======= ======= =======
