@@ -3,8 +3,10 @@
 
 * final emitter followers
 * Every device of the core is a separate Nx=1 instance, because the kit draws one area
-* spread per instance whatever its Nx. Twelve per side carry 15 mA.
-XQEP01 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ 1.25 mA of 15 mA, about 2 mA at the charging peak
+* spread per instance whatever its Nx. Twenty-four per side carry 15 mA. Their offset
+* moves the detector null against the crossing null, and most of it is the ohmic drop of
+* the charging current, so halving the current per instance halves it.
+XQEP01 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ 0.63 mA of 15 mA, about 1 mA at the charging peak
 XQEP02 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
 XQEP03 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
 XQEP04 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
@@ -16,6 +18,18 @@ XQEP09 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
 XQEP10 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
 XQEP11 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
 XQEP12 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP13 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP14 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP15 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP16 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP17 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP18 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP19 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP20 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP21 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP22 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP23 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
+XQEP24 vcc clkp ef_sinkp gnd npn13G2 Nx=1  $ same
 XQEN01 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
 XQEN02 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
 XQEN03 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
@@ -28,6 +42,18 @@ XQEN09 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
 XQEN10 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
 XQEN11 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
 XQEN12 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN13 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN14 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN15 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN16 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN17 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN18 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN19 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN20 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN21 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN22 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN23 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
+XQEN24 vcc clkn ef_sinkn gnd npn13G2 Nx=1  $ same
 
 * clock taps
 * The small series resistance damps the follower against the capacitive quad load.
