@@ -2,8 +2,8 @@ whole circuit at 14.6875 GHz, clock offset set by the rows
 .param clock_offset=0 dac_delay=30p cal_phase=0.4n release=8n logic_delay=130p
 .include benches/stim/dac_14g.inc
 .include benches/circuit.inc
-.option method=gear reltol=1e-4
-.tran 0.5p 28.3n 0 2p
+.option method=gear reltol=1e-3
+.tran 0.5p 28.3n 0 4p
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@ whole circuit at 937.5 MHz with a +15 mV clock offset
 
 * thermal voltage of the run, for the follower current estimate
 bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
-.option method=gear reltol=1e-4
-.tran 0.5p 28.3n 0 2p
+.option method=gear reltol=1e-3
+.tran 0.5p 28.3n 0 4p
 
 .control
 set num_threads=1
