@@ -38,15 +38,16 @@ proc npn {name x y} {
 
 # grid
 set pitch_x 7.4
-set pitch_y 10.4
-set y0 10.0
+set pitch_y 11.0
+set y0 [expr {$pitch_y - 0.4}]
 proc column {c} { return [expr {($c - 3.5) * $::pitch_x}] }
 proc row_y {r} { return [expr {$::y0 + $r * $::pitch_y}] }
 
 # Line offsets from a device origin: two collector lines above it, two base lines below it
+# The two base lines are 1.0 um apart, because in a quad row they carry opposite clock phases.
 array set line {
     c1_lo 1.6  c1_hi 3.8  c2_lo 4.2  c2_hi 6.4
-    b1_lo -2.2 b1_hi -1.4 b2_lo -3.4 b2_hi -2.6
+    b1_lo -2.2 b1_hi -1.4 b2_lo -4.0 b2_hi -3.2
 }
 proc line_mid {y which} {
     return [expr {$y + ($::line(${which}_lo) + $::line(${which}_hi)) / 2.0}]
@@ -136,8 +137,9 @@ for {set c 0} {$c < 8} {incr c} {
     set x [column $c]
     set left [expr {$x - 2.6}]
     set right [expr {$x + 2.6}]
-    if {$c == 3} { set right -1.4 }
-    if {$c == 4} { set left 1.4 }
+    # keep the centre stripes off the clock trees
+    if {$c == 3} { set left -7.4; set right -2.9 }
+    if {$c == 4} { set left 2.9; set right 7.4 }
     rect m5 $left 0 $right $stripe_top
     for {set r 0} {$r < 8} {incr r} {
         if {[lindex $quad_rows $r] ne [lindex $stripe_nets $c]} continue
@@ -152,7 +154,8 @@ for {set c 0} {$c < 8} {incr c} {
 # Each phase reaches the base lines of all eight rows through a three-level binary tree on
 # metal4 in the centre of the array, so every base line is the same distance from its tap
 # resistor. The clk_seln tree is the mirror image of the clk_selp tree.
-set leaf0 [expr {[row_y 0] - 2.4}]
+set leaf_offset [expr {([line_mid 0 b1] - [line_mid 0 b2]) / 2.0}]
+set leaf0 [expr {[row_y 0] + ([line_mid 0 b1] + [line_mid 0 b2]) / 2.0}]
 set root [expr {$leaf0 + 3.5 * $pitch_y}]
 foreach {phase sign} {selp -1 seln 1} {
     set x1 [expr {$sign * 0.6}]
@@ -166,7 +169,7 @@ foreach {phase sign} {selp -1 seln 1} {
         foreach level2 {-1 1} {
             set y2 [expr {$y1 + $level2 * $pitch_y}]
             rect m4 $x2 [expr {$y2 - 0.3}] $x3 [expr {$y2 + 0.3}]
-            rect m4 [expr {$x3 - 0.3}] [expr {$y2 - 0.5 * $pitch_y - 0.6}] [expr {$x3 + 0.3}] [expr {$y2 + 0.5 * $pitch_y + 0.6}]
+            rect m4 [expr {$x3 - 0.3}] [expr {$y2 - 0.5 * $pitch_y - $leaf_offset}] [expr {$x3 + 0.3}] [expr {$y2 + 0.5 * $pitch_y + $leaf_offset}]
         }
     }
     for {set r 0} {$r < 8} {incr r} {
@@ -282,7 +285,7 @@ foreach sign {-1 1} p_net {outp dump_p} n_net {outn dump_n} {
 }
 
 # vcasc: metal5 bars between the cascode columns, joined by a metal2 line at the bottom
-set join_y [expr {[row_y 0] - 7.5}]
+set join_y [expr {[row_y 0] - $pitch_y + 2.9}]
 rect m2 -41.6 [expr {$join_y - 0.5}] 41.6 [expr {$join_y + 0.5}]
 foreach sign {-1 1} {
     set vx [expr {$sign * 41.2}]
@@ -303,14 +306,16 @@ rect psc -1.0 1.0 1.0 2.5
 pin gnd m1 0 1.75
 
 # final emitter followers
-# Three rows of four units per side. Both collector lines carry vcc across the full width.
+# Four rows of six units per side. Both collector lines carry vcc across the full width.
 set follower_y0 [expr {$tap_y + 5.5}]
+set follower_rows 4
+proc follower_column {c} { return [expr {($c - 5.5) * $::pitch_x}] }
 array set follower_unit {P 0 N 0}
-for {set k 0} {$k < 3} {incr k} {
+for {set k 0} {$k < $follower_rows} {incr k} {
     set y [expr {$follower_y0 + $k * $pitch_y}]
-    for {set c 0} {$c < 8} {incr c} {
-        set x [column $c]
-        set side [expr {$c < 4 ? "P" : "N"}]
+    for {set c 0} {$c < 12} {incr c} {
+        set x [follower_column $c]
+        set side [expr {$c < 6 ? "P" : "N"}]
         incr follower_unit($side)
         npn [format XQE%s%02d $side $follower_unit($side)] $x $y
         collector $x $y c2 1.6
@@ -319,31 +324,37 @@ for {set k 0} {$k < 3} {incr k} {
         emitter $x $y
         cut via3 $x $y 0.6 0.5
     }
-    hline m2 $y c1 -51.0 51.0
-    hline m2 $y c2 -51.0 51.0
+    hline m2 $y c1 -60.0 60.0
+    hline m2 $y c2 -60.0 60.0
     foreach sign {-1 1} {
-        hline m2 $y b1 [expr {$sign * 26.9}] [expr {$sign * 0.6}]
+        hline m2 $y b1 [expr {$sign * 41.7}] [expr {$sign * 0.6}]
         cut via2 [expr {$sign * 1.0}] [line_mid $y b1] 0.4 0.3
-        rect m3 [expr {$sign * 28.5}] [expr {$y - 1.0}] [expr {$sign * 2.0}] [expr {$y + 1.3}]
+        rect m3 [expr {$sign * 43.3}] [expr {$y - 1.0}] [expr {$sign * 2.0}] [expr {$y + 1.3}]
     }
 }
-set top [expr {$follower_y0 + 2 * $pitch_y + 7.0}]
+set top [expr {$follower_y0 + ($follower_rows - 1) * $pitch_y + 7.0}]
 
 # Follower bars and plates: vcc on metal2 at both sides, clkp and clkn on metal3 at the
-# centre, and the follower emitters on one metal4 plate per side down to the tap resistor
+# centre, and the follower emitters on one metal4 plate per side down to the tap resistor.
+# Each plate is a comb of row strips on an 18 um spine, because metal4 wider than 30 um
+# needs slits.
 foreach sign {-1 1} clock {clkp clkn} sink {ef_sinkp ef_sinkn} {
-    rect m2 [expr {$sign * 36.0}] [expr {$follower_y0 + 1.6}] [expr {$sign * 51.0}] $top
+    rect m2 [expr {$sign * 45.0}] [expr {$follower_y0 + 1.6}] [expr {$sign * 60.0}] $top
     rect m3 [expr {$sign * 0.6}] [line_mid $follower_y0 b1] [expr {$sign * 1.4}] $top
-    rect m4 [expr {$sign * 2.0}] [expr {$tap_y + 0.3}] [expr {$sign * 29.0}] $top
+    rect m4 [expr {$sign * 2.0}] [expr {$tap_y + 0.3}] [expr {$sign * 20.0}] $top
+    for {set k 0} {$k < $follower_rows} {incr k} {
+        set y [expr {$follower_y0 + $k * $pitch_y}]
+        rect m4 [expr {$sign * 20.0}] [expr {$y - 4.0}] [expr {$sign * 44.0}] [expr {$y + 5.0}]
+    }
     foreach dx {-1.2 0 1.2} {
         set x [expr {$sign * 6.0 + $dx}]
         cut via2 $x [expr {$tap_y + 0.7}] 0.3 0.25
         cut via3 $x [expr {$tap_y + 0.7}] 0.3 0.25
     }
     pin $clock m3 [expr {$sign * 1.0}] [expr {$top - 0.5}]
-    pin $sink m4 [expr {$sign * 15.0}] [expr {$top - 0.5}]
+    pin $sink m4 [expr {$sign * 11.0}] [expr {$top - 0.5}]
 }
-pin vcc m2 -41.0 [expr {$top - 0.5}]
+pin vcc m2 -52.5 [expr {$top - 0.5}]
 
 # write
 select top cell

@@ -33,5 +33,5 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(png_path, 900, 800)
+view.save_image(png_path, 900, 900)
 print(f"plot: wrote {png_path} ({os.path.getsize(png_path)} bytes)")

@@ -38,3 +38,23 @@ A dummy ``cas_on`` line under the bottom row, tied to the ``cas_on`` trunk, give
 ``vcasc`` line moved 2.8 um lower. ``phase_skew_fs`` then read -2.16, -2.24 and -2.31 fs at
 the typical, slow and fast corners (``coretap``, extracted layout), and the two phases differ
 by 0.3 fF.
+
+Followers doubled
+-----------------
+
+The core's schematic now has 24 followers per side, so the cell with 12 per side failed LVS.
+The new cell draws 4 rows of 6 per side and moves the far base line of every quad row 0.6 um
+further from the near one (row pitch 11.0 um).
+
+* Attempt 1 gave two ``Slt.c.M4`` errors (metal4 wider than 30 um without slits) on the
+  follower emitter plates, which had grown to 42 um by 46 um. Each plate is now a comb of
+  18 um spine and one 9 um strip per follower row. Attempt 2 passed DRC and LVS.
+* In attempt 2 the tap-length fault (``clk_selp`` metal5 feed drawn on down to the bottom
+  quad row) was no longer caught. ``coretap`` gave 12.9, 13.0 and 14.1 fs at the typical,
+  slow and fast corners (extracted layout with the patch). The ``i2n`` stripes now stay
+  2.0 um from the feed instead of 0.5 um, so the same 36 um of feed adds only 2.4 fF to
+  ``clk_selp`` instead of 4.9 fF. A longer metal5 feed with a return leg added 3.9 fF
+  (extraction only, no simulation).
+* The patch now draws the ``clk_selp`` metal2 feed on out to the left edge of the cell,
+  64 um longer, which adds 5.1 fF. The sign-off run caught it at the slow corner with 28.3 fs
+  and read 24.0 fs at typical and 22.6 fs at fast, so the fault is caught with little margin.

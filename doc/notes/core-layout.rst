@@ -3,13 +3,13 @@ Core layout
 
 The core (selector quad, output and dummy cascodes, final emitter followers and the two
 rsil clock taps) is drawn by ``layout/core.tcl`` in Magic from the kit's npn13G2 cell and
-Magic's rsil generator. ``make layout`` writes ``build/layout/core.gds`` in about 2 s, and
+Magic's rsil generator. ``make layout`` writes ``build/layout/core.gds`` in about 1.4 s, and
 ``doc/core_layout.png`` is drawn from it by ``klayout -zz -r layout/plot.py``.
 
 Floorplan
 ---------
 
-The cell is 139 um wide and 125 um high, and it is the mirror image of itself about its
+The cell is 139 um wide and 142 um high (19,752 um2), and it is the mirror image of itself about its
 vertical centre line. The left half holds the ``clkp`` followers, the ``clk_selp`` tap and
 the output cascodes, and the right half holds their ``clkn``, ``clk_seln`` and dummy
 counterparts.
@@ -20,7 +20,7 @@ counterparts.
    * - Part
      - Arrangement
    * - selector quad
-     - 8 rows of 8 units at a pitch of 7.4 um by 10.4 um. The rows take, from the bottom,
+     - 8 rows of 8 units at a pitch of 7.4 um by 11.0 um. The rows take, from the bottom,
        ``i1n i1p i2p i2n i2n i2p i1p i1n``. In each row the ``clk_selp`` and ``clk_seln``
        switches alternate, starting with ``clk_selp`` in even rows, so each of the eight
        switches has its centroid at the centre of the array.
@@ -29,8 +29,12 @@ counterparts.
        the right. Each row's collector line feeds the cascodes of its own row, so the
        emitter current stays local, and a thin metal4 trunk per net ties the rows.
    * - followers
-     - 3 rows of 4 units per side above the quad. Their emitters meet on one metal4 plate
-       per side (``ef_sinkp``, ``ef_sinkn``), which also lands on the tap resistor.
+     - 4 rows of 6 units per side above the quad (``XQEP01`` to ``XQEP24`` left,
+       ``XQEN01`` to ``XQEN24`` right), at the quad's pitch. Their emitters meet on one
+       metal4 plate per side (``ef_sinkp``, ``ef_sinkn``), which also lands on the tap
+       resistor. The plate is a comb of one strip per row on an 18 um spine, because
+       metal4 wider than 30 um needs slits. Both collector lines of a row carry ``vcc``
+       to a 15 um metal2 bar at each side.
    * - clock taps
      - ``XRKP`` and ``XRKN`` sit 6 um either side of the centre line above the quad. A
        metal5 feed runs from each resistor to the root of a three-level binary tree on
@@ -42,9 +46,12 @@ counterparts.
        ``vcc`` (metal2), ``clkp clkn`` (metal3) and ``ef_sinkp ef_sinkn`` (metal4) at the
        top edge; ``clk_selp clk_seln`` on the metal5 feeds.
 
-Each tap is 89 um long from its resistor to every base line (3.5 um of metal2, 47 um of
-metal5 and 38 um of tree), equal within the 0.6 um by which the two base lines of a row are
-apart. Along a base line the bases lie between 1.3 um and 23.5 um from the leaf. The near
+Each tap is about 93 um long from its resistor to every base line (3.5 um of metal2, 49.5 um
+of metal5 and 40 um of tree), equal within the 1.8 um by which the centres of the two base
+lines of a row are apart. The two base lines of a row are 1.0 um apart at their edges, so
+that the phases couple less, and the far line keeps 0.6 um to the collector line of the row
+below. The ``i2n`` stripes over the centre columns stop 0.2 um short of the tree and are
+widened outwards instead. Along a base line the bases lie between 1.3 um and 23.5 um from the leaf. The near
 and far base lines swap between the phases from row to row, so both phases carry the same
 stubs. A dummy ``cas_on`` line under the bottom row gives ``clk_seln`` there the neighbour
 that ``clk_selp`` has in the top row.
@@ -58,7 +65,7 @@ Sign-off
 --------
 
 ``signoff run signoff/core.toml`` gives zero DRC errors in the kit's KLayout deck, an LVS
-match of all 120 npn13G2 and both rsil, and a capacitance-only extraction with 930 fF of
+match of all 144 npn13G2 and both rsil, and a capacitance-only extraction with 1037 fF of
 wiring. It then runs ``benches/coretap.sp`` on the extracted netlist at each corner. The
 testbench drives the followers with a 20 GHz sine of 0.5 Vpp per phase from ``vcc`` - 0.35 V
 behind 50 ohm, sinks about 15 mA per side through the clock buffer's 41 ohm rppd and a
@@ -68,84 +75,128 @@ levels, averaged over ten periods and both edge pairings, and the duty of ``clk_
 clk_seln``.
 
 The row ``phase_skew`` holds the delay within 25 fs, which is 0.05% of the 50 ps period.
-With the planted fault the duty moved by 0.06 to 0.07%, as much as the delay over the
-period, so the limit tracks the duty budget.
+The table gives the figures of the sign-off run (``build/signoff/core``, extracted layout,
+no mismatch).
 
 .. list-table::
    :header-rows: 1
 
-   * - ``coretap``, extracted layout, no mismatch
+   * - ``coretap``, extracted layout
      - typical
      - slow
      - fast
    * - ``phase_skew_fs`` (limit 25)
-     - -2.16
-     - -2.21
-     - -2.26
+     - -2.20
+     - -2.15
+     - -2.34
    * - ``duty_error_pct``
-     - 0.004
-     - 0.004
+     - 0.000
+     - 0.000
      - 0.002
    * - ``phase_skew_fs`` with ``tests/faults/layout_tap_length.patch``
-     - 31.7
-     - 31.3
-     - 33.4
+     - 24.0
+     - 28.3
+     - 22.6
    * - ``duty_error_pct`` with the patch
-     - -0.064
-     - -0.068
-     - -0.060
+     - 0.002
+     - 0.008
+     - 0.000
 
-The patch draws the ``clk_selp`` feed on down to the bottom quad row, 34 um more than the
-``clk_seln`` feed, which adds 4.9 fF to ``clk_selp``. One ``coretap`` run takes about 25 s,
-and the whole ``signoff run signoff/core.toml`` takes 67 s on 8 cores and 165 s with ``-j 1``.
+The patch draws the ``clk_selp`` feed on metal2 out to the left edge of the cell, 64 um more
+than the ``clk_seln`` feed, which adds 5.1 fF to ``clk_selp``. The row catches it at the
+slow corner only, so the fault has little margin. Note that this fault moves the duty by no
+more than 0.008%, less than the delay over the period. The earlier fault on the metal5 feed
+moved both by about the same amount. One ``coretap`` run takes about 25 s. The whole
+``signoff run signoff/core.toml -j 2`` took 117 to 133 s, and ``make layout`` takes 1.4 s.
 
 Extracted capacitance
 ---------------------
 
 The extraction replaces the estimated wire loads of the schematic. The table gives the total
 capacitance of each net to every other net and to the substrate, from the extraction of the
-sign-off run.
+sign-off run (``build/signoff/core/netlists/core.spice``). The column before gives the
+extraction of the earlier cell with 12 followers per side and base lines 0.4 um apart.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Estimate
+     - Extracted before
      - Extracted
    * - ``clk_selp``, ``clk_seln``
      - 60 fF
-     - 141 fF, of which 60 fF is between the two phases
+     - 141 fF, 60 fF of it between the phases
+     - 109 fF, 32 fF of it between the phases
    * - ``i1p``, ``i1n``, ``i2p``, ``i2n``
      - 20 fF
      - 62 to 81 fF
+     - 63 to 71 fF
    * - ``cas_op``, ``cas_on``, ``cas_dp``, ``cas_dn``
      - 25 fF
+     - 102 to 115 fF
      - 102 to 115 fF
    * - ``ef_sinkp``, ``ef_sinkn``
      - 25 fF
      - 41 fF
+     - 79 fF
    * - ``clkp``, ``clkn``
      - 10 fF
      - 22 fF
+     - 41 fF
    * - ``outp``, ``dump_p`` and ``outn``, ``dump_n``
      - 15 fF and 10 fF
      - 45 fF and 36 fF
+     - 46 fF and 37 fF
    * - ``vcasc``
      - 10 fF
      - 59 fF
+     - 59 fF
 
-The two base lines of a row run side by side 0.4 um apart, so the phases couple by 60 fF,
-which a differential clock sees twice. The collector lines of a row couple in the same way
-(``cas_op`` to ``cas_dp`` 29 fF). Both are the first things to widen if the whole-circuit
-rows lose margin on the extracted core.
+The phases still couple by 32 fF, which a differential clock sees twice. Each phase also
+carries 11 fF to ``i2n`` and 5.4 fF to each collector net. The collector lines of a row
+still run 0.4 um apart (``cas_op`` to ``cas_dp`` 29 fF). ``ef_sinkp`` and ``clkp`` doubled
+with the followers, and 36 fF of ``ef_sinkp`` is to ``vcc``.
 
 Whole circuit
 -------------
 
 ``signoff/hoimux.toml`` simulates the extracted core in every whole-circuit bench. One
-``clockchain`` run at the typical corner on the extracted core (3.5 minutes) gave a trim reach
-of 3.45% up and 3.42% down, a step of 0.109% per code, a null difference of -0.002% at +15 mV
-and +0.009% at -15 mV of clock offset, and the quad bases between 1.89 V and 2.27 V. The run
-is still void, because the extracted netlist numbers its devices (``X0`` to ``X121``), so the
-testbench's probes of the follower currents (``@q.xcore.xqep01.qnpn13g2[ic]`` and the rest)
-are unknown to ngspice.
+``signoff sim signoff/hoimux.toml clocknull --corner typical`` run on the extracted cell with
+24 followers per side (30 mismatch samples, the other blocks from their schematics, 77 s on
+several cores) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``clocknull``, extracted core, typical
+     - Mean
+     - Sigma
+     - Row
+   * - ``null_diff_pct_osp15``
+     - -0.034%
+     - 0.077%
+     - missed, 3 sigma -0.265% (limit 0.15%)
+   * - ``null_diff_pct_osm15``
+     - -0.034%
+     - 0.077%
+     - missed, 3 sigma -0.266% (limit 0.15%)
+   * - ``null_code_osp15``
+     - 44.6
+     - 5.4
+     - met, 60.7 (at most 63)
+   * - ``null_code_osm15``
+     - 18.9
+     - 5.4
+     - met, 2.6 (at least 0)
+   * - ``follower_offset_mv``
+     - 0.75 mV
+     - 1.35 mV
+     -
+   * - ``trim_step_pct``
+     - 0.116%
+     - 0.008%
+     -
+
+The extracted core simulates in the whole circuit, but the null difference over mismatch
+still misses its row. The row is judged on the schematic of the other blocks.
