@@ -32,7 +32,7 @@ XDUT clk_selp clk_seln cal_clk cmp vcc vdd 0 bias detector
 XLN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-.save v(cmp) v(vdd) v(xdut.mp) v(xdut.mn)
+.save v(cmp) v(vdd) v(cal_clk) v(xdut.mp) v(xdut.mn) v(xdut.r2)
 * Shunt every node with 100 Mohm, which helps the operating point of mismatch samples converge.
 .options method=gear reltol=1e-4 rshunt=1e8
 
@@ -41,15 +41,12 @@ set num_threads=1
 set lo = -0.015
 set hi = 0.015
 set gmax = 0
-set ok = 1
+set moved_lo = 0
+set moved_hi = 0
 
-* Check both ends of the bracket, then bisect 8 times to 0.12 mV
-foreach side -1 1 0 0 0 0 0 0 0 0
-  if $side = 0
-    let voff = ($lo + $hi)/2
-  else
-    let voff = $side*0.015
-  end
+* Bisect 8 times over +-15 mV to 0.12 mV
+foreach step 1 2 3 4 5 6 7 8
+  let voff = ($lo + $hi)/2
   alterparam voff = $&voff
   reset
   tran 2p 1.6n 0 2.5p
@@ -63,29 +60,43 @@ foreach side -1 1 0 0 0 0 0 0 0 0
   if peak gt $gmax
     set gmax = "$&peak"
   end
-  if $side = 0
-    if decision
-      set hi = "$&voff"
-    else
-      set lo = "$&voff"
-    end
+  if decision
+    set hi = "$&voff"
+    set moved_hi = 1
   else
-    let wanted = $side gt 0
-    if decision ne wanted
-      set ok = 0
-    end
+    set lo = "$&voff"
+    set moved_lo = 1
   end
   echo "voff $&voff cmp $&cmpval"
 end
 
+* A trip point outside the bracket leaves one end where it was
 let trip = ($lo + $hi)/2
 let ratio = trip/0.4
 let offset = 100*atan(ratio/sqrt(1 - ratio*ratio))/pi
 echo "sa_gate_max_v = $gmax"
-if $ok > 0
+if $moved_lo + $moved_hi = 2
   echo "offset_pct = $&offset"
 else
   echo "trip point outside the bracket"
+end
+
+* Time the decision half a trim step (0.05% of duty, 0.628 mV) above the trip point
+* It is taken at the output inverter r2, which rises at every such decision whatever state the
+* output latch held before.
+let voff = trip + 0.4*sin(pi*0.0005)
+alterparam voff = $&voff
+reset
+tran 2p 1.6n 0 2.5p
+let half = vecmax(v(vdd))/2
+meas tran tedge when v(cal_clk)=half fall=1
+let late = time + 1*((v(xdut.r2) lt half) + (time lt tedge) gt 0)
+let tout = vecmin(late)
+if tout lt 1
+  let decision = (tout - tedge)*1e12
+  echo "decision_ps = $&decision"
+else
+  echo "no decision half a step above the trip point"
 end
 .endc
 .end

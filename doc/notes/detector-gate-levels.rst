@@ -54,3 +54,11 @@ nodes are now the latch outputs ``o1`` and ``o2`` and the NAND latch output
 ``ck`` and ``ckd`` (1.24 V to 1.25 V). Each overshoots the rail for a few
 picoseconds on a switching edge, through the gate-drain capacitance of the
 devices that drive it. This is not fixed yet.
+
+Attempt 5 replaced the double-tail comparator by an NMOS-input StrongARM fed from a divider at
+0.40 (see the note on the StrongARM comparator). An NMOS input works at the higher tap, which
+raises the gain into the comparator. With ``iref`` open, in either supply order, the input gates
+reach 1.053 V (typical), 0.961 V (slow) and 1.156 V (fast), so ``sa_gate_margin_v`` is 0.147 V,
+0.179 V and 0.104 V (``detstart``, schematic). The clock, reset and output stages now run from a
+rail at 0.95 vdd, and ``lv_gate_margin_v`` is -0.32 mV, -0.35 mV and -0.28 mV, from the StrongARM
+outputs alone (see the note on the overshoot of sg13_lv gates).

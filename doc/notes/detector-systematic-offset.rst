@@ -79,3 +79,9 @@ stay under 30 s a run. Over 30 mismatch samples the final detector gives:
 The spread is larger than in the first cut. The preamplifier gain is lower
 (see the note on the preamplifier gain), so the comparator's own offset
 counts for more, and it has not been broken down by device yet.
+
+Attempt 4 replaced the double-tail comparator by an NMOS-input StrongARM with output inverters
+and a NAND latch (see the note on the StrongARM comparator). Without mismatch the offset is
+0.005% (typical), -0.023% (slow) and -0.005% (fast) (``detector``, schematic). At the slow corner
+inputs under about 0.5 mV at the detector are not resolved when ``cmp`` is read, which shifts the
+trip point. The mismatch runs are listed in that note.
