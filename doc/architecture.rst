@@ -63,10 +63,11 @@ replaces exactly the devices that it draws.
      - ``trim5 trim4 trim3 trim2 trim1 trim0 outp outn vcc vdd gnd bias``
    * - ``detector``
      - two-pole RC low-pass (150 ohm and 0.4 pF, then 200 ohm into the preamplifier input) on each
-       final clock phase, cascoded npn13G2 preamplifier (32 instances per input, common-centroid) on a
-       bipolar tail mirror, cascode base from a capacitively compensated divider at 0.81 ``vcc``,
-       8-instance emitter followers, a resistive divider by five into the 1.2 V domain, a double-tail
-       comparator (sg13_lv, 4 um² inputs), a NAND latch and clock inverters
+       final clock phase, cascoded npn13G2 preamplifier (32 instances per input, common-centroid,
+       309 ohm loads) on a bipolar tail mirror, cascode base from a capacitively compensated divider
+       at 0.81 ``vcc``, 8-instance emitter followers, an rppd divider at 0.40 into the 1.2 V domain,
+       an NMOS-input StrongARM on ``vdd`` (sg13_lv, 16 um² inputs), output inverters, a NAND latch
+       and a clock inverter on a rail at 0.95 ``vdd``
      - ``clk_selp clk_seln cal_clk cmp vcc vdd gnd bias``
    * - ``bias``
      - 100 uA reference mirror, 100 uA sources into each ``bias`` pin, TAS replica and follower for
@@ -164,7 +165,9 @@ every corner.
    * - any npn13G2
      - base-collector forward bias at most 0.4 V
    * - sg13_lv gates
-     - at most ``vdd``, also during the supply ramp and with ``iref`` absent
+     - at most ``vdd``, also during the supply ramp and with ``iref`` absent. The StrongARM outputs
+       exceed it by about 0.3 mV for a few picoseconds, far inside the kit's 1.65 V rating of the
+       thin gate oxide.
 
 The final clock's high level is lowered at the fast corner only, by a common-mode current into the
 stage-3 loads, set by the difference between ``vcc`` and a replica of the TAS stack (three VBE plus
@@ -184,8 +187,11 @@ Detector and calibration timing
 
 The detector's filter leaves 0.13 to 0.59 codes of a 16-code step 0.65 ns after the step, and its
 ripple at the decision is at most 0.06% of duty. Because the level shift ends in a resistive divider
-from the followers, the comparator inputs stay near 0.8 V or less also with ``iref`` absent. The comparator
-fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge; with the clock-to-trim
+at 0.40 of the follower output, the comparator inputs stay at least 0.10 V below ``vdd`` also with
+``iref`` absent (``detstart``, every corner). The comparator is an NMOS-input StrongARM. Half a trim
+step (4.7 mV at its input at the slow corner) reaches its output inverter 0.55 ns after the falling
+edge of ``cal_clk`` at the slow corner, and ``cmp`` follows 0.1 to 0.2 ns later. The comparator
+fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge. With the clock-to-trim
 latency budgeted at 0.15 ns the filter has 0.65 ns to settle. The search makes seven decisions with
 steps of 16, 8, 4, 2, 2 and 1 and a final rounding decision, which recovers an early error of up to two
 codes. Two cycles of reset synchronisation, seven decisions and one cycle to raise ``done`` take 10
@@ -193,11 +199,77 @@ cycles, 16.0 ns, against the specification's 20 ns. The comparator's latch and t
 together form the synchroniser of ``cmp``. Because 20 GHz is exactly 32 times 625 MHz, the residual
 ripple is sampled at one phase and acts as a fixed offset.
 
-Duty-cycle budget after calibration, against 0.6%: trim step 0.06%, ripple and settling at the decision
-0.10%, difference between the filtered null and the zero-crossing duty 0.01%, detector offset at
-3 sigma 0.30%, margin 0.13%. Mismatch after the last limiting stage (the final followers above all)
-moves the filtered null away from the crossing null by 0.94% of duty at 3 sigma in a 30-sample
-``clockchain`` run at the typical corner, which this budget cannot hold; it is an open item.
+Mismatch budget
+---------------
+
+Every matched pair of the circuit is built from separate instances, because the kit gives every
+npn13G2 instance its own area spread whatever its Nx. The budget below is taken from short runs of
+single blocks at the typical corner over 30 fixed-seed samples (schematic unless noted), and each
+3-sigma term is held to its limit by a row where a row exists.
+
+.. list-table:: Duty error of the selector clock after calibration, % of duty
+   :header-rows: 1
+
+   * - Term
+     - Size
+     - Run
+   * - half a trim step (uniform, not a sigma)
+     - 0.052 to 0.061
+     - ``clockchain``, each corner
+   * - detector null against crossing null at +/-15 mV, nominal
+     - 0.006 or less
+     - ``clockchain``, each corner
+   * - detector offset, 3 sigma
+     - 0.18 / 0.25 / 0.25 (typical / slow / fast)
+     - ``detector``, row ``detector_offset``
+   * - detector null against crossing null over mismatch, 3 sigma
+     - 0.27 (0.265 with the extracted core)
+     - ``clocknull``, rows ``null_difference_mismatch_*``
+   * - root sum of squares of the two 3-sigma terms
+     - 0.37
+     -
+
+The worst trimmed residual of the nominal whole circuit adds to the root sum of squares, and the
+project goal ``duty_error_calibrated_pct`` holds that sum to the specification's 0.6%. The
+null difference over mismatch follows the final followers' offset at about 0.043% of duty per mV,
+and 24 separate followers per side bring that offset to a sigma of 1.3 mV. The rest of the null
+difference has a sigma near 0.07% and is not attributed to one device.
+
+The image at 14.6875 GHz has three parts. A duty error shows at 3.6% of the tone per 1% of duty
+(design bench ``budget``, clock offset +15 mV, typical). The detector cannot see the other two,
+because they do not reach the clock: a switching offset of the quad pairs, which widens one TAS's
+window and narrows the other's, and a gain or phase difference between TAS1 and TAS2.
+
+.. list-table:: Image at 14.6875 GHz against the tone, 3 sigma, %
+   :header-rows: 1
+
+   * - Term
+     - Sigma
+     - Image, 3 sigma
+     - Run
+   * - duty after calibration (0.37% at 3 sigma)
+     -
+     - 1.33
+     - as above
+   * - quad pair offsets, as duty (eight Nx=1 instances per switch)
+     - 0.082% of duty
+     - 0.88
+     - design bench ``quadoffset``
+   * - TAS1 against TAS2 at 14.6875 GHz (five Nx=2 instances per side)
+     - 0.31% in phase, 0.26% in quadrature
+     - 1.22
+     - design bench ``tasgain``
+   * - root sum of squares
+     -
+     - 2.0
+     -
+
+An image of 2.0% is 34 dB below the tone, so the budget meets the specification's 34 dB at 3 sigma
+with no margin left. ``make mismatch`` runs the whole circuit over 20 fixed-seed samples at each of
++15 and -15 mV and records the trimmed and untrimmed image of every sample in
+``doc/mismatch.rst``. The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock
+offset stays inside the trim range: the crossing null lies between codes 2.6 and 60.7 at mean +/- 3
+sigma (``clocknull``, typical, extracted core), held to codes 0 to 63 by the rows ``trim_reach_*``.
 
 Benches
 -------
