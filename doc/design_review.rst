@@ -33,9 +33,10 @@ listed in ``signoff/pending``.
      - Trim injected at the stage-3 output adds DC to the node that the detector averages, leaving
        0.71% of duty at +15 mV of clock offset.
      - blocker
-     - The trim current enters the stage-2 loads, at the input of the final stage.
-     - ``clockchain`` prints the detector null against the crossing null. Open: the two differ by
-       more than the 0.05% of the duty budget (see the clock buffer notes).
+     - The trim current enters the stage-2 loads, at the input of the final stage, and stages 1 and
+       2 are degenerated, so the clock reaches the trim point as a sine plus a DC offset.
+     - ``clockchain`` prints the detector null against the crossing null at +/-15 mV (rows
+       ``null_difference_*``, 0.006% or less on the schematic).
    * - R3
      - Point samples do not see the duty image, so the image row would pass with no calibration.
      - blocker
@@ -47,7 +48,7 @@ listed in ``signoff/pending``.
      - One preamplifier pair has a 3-sigma offset of 0.89% of duty from the npn13G2 area spread.
      - blocker
      - At least 32 separate npn13G2 instances per preamplifier input, level-shift followers of at
-       least 8 instances, comparator input devices of at least 4 um².
+       least 8 instances, comparator input devices of 16 um² in a StrongARM.
      - Row ``detector_offset``, 30 mismatch samples at each corner.
    * - R5
      - With the clock level at VCC - VBE the TAS is over 1.8 V VCE at the fast corner and forward
@@ -55,8 +56,7 @@ listed in ``signoff/pending``.
      - blocker
      - A replica-driven common-mode current into the stage-3 loads lowers the clock level at the
        fast corner only.
-     - ``sigpath`` and ``clockchain`` print the junction extremes of their devices at each corner.
-       The junction printout of the whole circuit is open.
+     - The junction printout of ``whole`` (rows ``junction_*``) and ``clockchain`` at each corner.
    * - R6
      - Sinks under the final followers sit over BVCEO with a high-impedance base.
      - major
@@ -70,8 +70,8 @@ listed in ``signoff/pending``.
    * - R8
      - StrongARM gates referred to the 3.3 V rail reach 2.4 to 2.7 V with ``iref`` absent.
      - major
-     - The level shift ends in a resistive divider by five into the 1.2 V domain, so the comparator
-       inputs sit near 0.7 V and cannot reach ``vdd`` even with the followers at ``vcc`` - VBE.
+     - The level shift ends in a resistive divider at 0.40 into the 1.2 V domain, so the comparator
+       inputs stay at least 0.10 V below ``vdd`` even with the followers at ``vcc`` - VBE.
      - ``detector`` prints ``sa_gate_max_v``; ``detstart`` (see S2).
    * - R9
      - A two-pole ladder at 1.1 GHz leaves part of a 16-code jump after 0.75 ns, so a plain 6-step
@@ -84,7 +84,9 @@ listed in ``signoff/pending``.
      - A final follower at 8 mA cuts off on every falling edge.
      - major
      - 15 mA per side.
-     - ``sigpath`` and ``clockchain`` print the final follower's lowest current.
+     - ``whole`` and ``clockchain`` print the final followers' lowest current against their mean,
+       estimated from the dip of their VBE, because the extracted core's devices carry no probe
+       names.
    * - R11
      - The slow-corner swing was overstated.
      - minor
@@ -110,13 +112,13 @@ listed in ``signoff/pending``.
        the followers could pull the StrongARM gates to about 2.5 V, and no planned bench ran that
        state.
      - major
-     - The resistive divider by five holds the comparator input gates at 0.67 to 0.82 V with ``iref``
-       absent in either supply order.
+     - The resistive divider at 0.40 holds the comparator input gates 0.104 to 0.179 V below ``vdd``
+       with ``iref`` absent in either supply order (``detstart``, each corner, schematic).
      - ``detstart`` runs both supply orders with ``iref`` absent and prints ``sa_gate_margin_v``,
        held to zero or more by the project row ``detector_startup_gate``. It also prints
-       ``lv_gate_margin_v`` over every sg13_lv gate, which is about -0.06 V because CMOS clock
-       inverter outputs overshoot the rail by a few picoseconds on each edge; that figure gates
-       nothing.
+       ``lv_gate_margin_v`` over every sg13_lv gate, which is about -0.3 mV, because the StrongARM
+       outputs exceed ``vdd`` for a few picoseconds; that figure gates nothing, and the note on the
+       overshoot of sg13_lv gates gives the kit's rating that covers it.
    * - T1
      - With 100 ohm of stage-1 degeneration the low-side stage-1 transistor still conducts 0.65 to
        1.04 mA at the negative clock peak, at about 1.86 to 1.94 V VCE (typical and slow), over the
@@ -138,13 +140,14 @@ listed in ``signoff/pending``.
    * - T3
      - Mismatch after the last limiting stage moves the detector null away from the crossing null: 1%
        between the stage-3 loads gives -0.166% of duty, 2 mV of follower offset +0.136%, and the
-       budget has no line for it.
-     - minor
-     - Open: larger stage-3 loads and split stages brought the chain's own offset sigma to 1.05% of
-       duty, but the final followers' offset alone keeps the 3-sigma null difference at 0.94% in a
-       30-sample ``clockchain`` run at the typical corner. Listed as ``clock-chain-mismatch`` and
-       ``chain-offset-range`` in ``signoff/pending``.
-     - ``clockchain`` run over 30 mismatch samples prints the 3-sigma null difference.
+       budget has no line for it. Measured over 30 samples it was 0.94% at 3 sigma, more than the
+       whole 0.6% duty budget.
+     - blocker
+     - Partly fixed: the trim point moved to the input of stage 3, and 24 separate followers per side
+       bring the 3-sigma null difference to 0.27% (typical, schematic), which the mismatch budget now
+       carries. It still misses the 0.15% of its project rows and is listed in ``signoff/pending``.
+     - Rows ``null_difference_mismatch_*`` (``clocknull``, 30 samples at each corner) and the goal
+       ``duty_error_calibrated_pct``.
    * - T4
      - The steps 16, 8, 4, 2, 2 and 1 from code 32 can reach -1 and 65, and a wrapping 6-bit code turns
        a null near either end into the largest error.

@@ -47,3 +47,9 @@ Fix
 Attempt 1 is the design as run above and misses by 0.011%. The next attempt should raise the
 preamplifier gain at the fast corner back to 20 or more (a larger load with clamps that keep the
 operating point in every mismatch sample) or enlarge the comparator input devices.
+
+Attempt 2 ends the detector in an NMOS-input StrongARM with 16 um² inputs, raises the divider into
+the 1.2 V domain from 0.28 to 0.40 and widens the divider and load resistors (see the note on the
+StrongARM). Over 30 samples at each corner the 3-sigma offset is 0.184, 0.252 and 0.254% (typical,
+slow, fast; ``detector``, schematic). With the 0.128% residual of the first cut the sum is 0.382%,
+under 0.6%. The sum of the whole sign-off run is given in the README.
