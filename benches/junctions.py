@@ -9,6 +9,7 @@ cells' npn13G2 devices.
 """
 
 import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,10 +110,11 @@ def block(cells):
 
 
 def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     lines, saves, devices, distinct = block(read_cells())
     text = [HEADER] + saves + [".control"] + lines + [".endc"]
-    OUTPUT.write_text("\n".join(text) + "\n")
-    print(f"{OUTPUT.relative_to(ROOT)}: {devices} npn13G2, {distinct} distinct, {len(saves)} nets saved")
+    output.write_text("\n".join(text) + "\n")
+    print(f"{output}: {devices} npn13G2, {distinct} distinct, {len(saves)} nets saved")
 
 
 if __name__ == "__main__":
