@@ -141,7 +141,10 @@ at 15 mV of clock offset, because the clock offset then passes the limiting stag
 the trim. The followers are therefore built from 24 separate instances per side, which halves both
 their number's share and the ohmic share of each instance's offset.
 
-The DAC covers 3.2 to 4.0% of duty each way at every corner with a step of 0.104 to 0.121%. It is
+The DAC moves the duty by 3.38 and 3.54% (typical), 3.67 and 3.96% (slow) and 3.21 and 3.32% (fast)
+from the reset code to the top and bottom codes, with a mean step of 0.104 to 0.121% (``clockchain``,
+schematic). The step is not uniform over the codes, so these figures are measured, not 31 or 32
+steps. It is
 offset binary: code 100000 (the reset code) is the untrimmed state, and a higher code lowers the duty
 of ``clk_selp - clk_seln``.
 
@@ -177,10 +180,10 @@ typical and fast corners, with 0.2 V peak per phase.
 Current and power
 -----------------
 
-At the typical corner: TAS 2 x 18 mA, clock buffer about 56 mA (stages 4, 6 and 10 mA, stage-1
+At the typical corner: TAS 2 x 18 mA, clock buffer about 60 mA (stages 4, 10 and 10 mA, stage-1
 followers 2 x 2 mA, final followers 2 x 15 mA, bias copy 2 mA), stage-3 common-mode current a few mA,
-bias, trim DAC and detector about 12 mA. The total is near 110 mA from 3.3 V, about 360 mW with the
-output terminations, against the specification's 480 mW.
+bias, trim DAC and detector about 12 mA. The total is near 113 mA from 3.3 V, about 375 mW with the
+output terminations, against the specification's 480 mW. The README gives the measured power.
 
 Detector and calibration timing
 -------------------------------
@@ -194,7 +197,8 @@ edge of ``cal_clk`` at the slow corner, and ``cmp`` follows 0.1 to 0.2 ns later.
 fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge. With the clock-to-trim
 latency budgeted at 0.15 ns the filter has 0.65 ns to settle. The search makes seven decisions with
 steps of 16, 8, 4, 2, 2 and 1 and a final rounding decision, which recovers an early error of up to two
-codes. Two cycles of reset synchronisation, seven decisions and one cycle to raise ``done`` take 10
+codes. The steps add up to 33 codes each way, so the logic saturates the code at 0 and 63 rather
+than letting it wrap. Two cycles of reset synchronisation, seven decisions and one cycle to raise ``done`` take 10
 cycles, 16.0 ns, against the specification's 20 ns. The comparator's latch and the code register
 together form the synchroniser of ``cmp``. Because 20 GHz is exactly 32 times 625 MHz, the residual
 ripple is sampled at one phase and acts as a fixed offset.
@@ -247,9 +251,10 @@ window and narrows the other's, and a gain or phase difference between TAS1 and 
      - Sigma
      - Image, 3 sigma
      - Run
-   * - duty after calibration (0.37% at 3 sigma)
+   * - duty after calibration (0.37% at 3 sigma plus the 0.044% nominal residual of ``image``,
+       typical, +15 mV)
      -
-     - 1.33
+     - 1.49
      - as above
    * - quad pair offsets, as duty (eight Nx=1 instances per switch)
      - 0.082% of duty
@@ -261,15 +266,19 @@ window and narrows the other's, and a gain or phase difference between TAS1 and 
      - design bench ``tasgain``
    * - root sum of squares
      -
-     - 2.0
+     - 2.12
      -
 
-An image of 2.0% is 34 dB below the tone, so the budget meets the specification's 34 dB at 3 sigma
-with no margin left. ``make mismatch`` runs the whole circuit over 20 fixed-seed samples at each of
-+15 and -15 mV and records the trimmed and untrimmed image of every sample in
-``doc/mismatch.rst``. The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock
-offset stays inside the trim range: the crossing null lies between codes 2.6 and 60.7 at mean +/- 3
-sigma (``clocknull``, typical, extracted core), held to codes 0 to 63 by the rows ``trim_reach_*``.
+An image of 2.12% is 33.5 dB below the tone, so at 3 sigma this budget misses the specification's
+34 dB by 0.5 dB (1.995% is 34 dB). The image row itself is judged on the nominal circuit at every
+corner, where it holds with a wide margin, and the budget is a design target over mismatch. ``make
+mismatch`` runs the whole circuit over 20 fixed-seed samples at each of +15 and -15 mV and records
+the trimmed and untrimmed image of every sample in ``doc/mismatch.rst``.
+
+The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock offset stays inside the
+trim range: the crossing null lies between codes 2.6 and 60.7 at mean +/- 3 sigma (``clocknull``,
+typical, extracted core), held to codes 0 to 63 by the rows ``trim_reach_*``. The search ends at the
+detector null, up to about 3.5 codes further out, and saturates at codes 0 and 63.
 
 Benches
 -------

@@ -7,7 +7,12 @@ idealised waveforms and the search in Python; no circuit was simulated in that r
 of the plan and the specification found two more cases (S1 and S2), also without simulation. When the
 trim injection moved from the stage-2 loads to taps in the stage-1 loads of the clock buffer, the
 changed plan was reviewed again by a reviewer who read only the specification and the new plan; that
-review ran the kit's models in small ngspice decks of the clock chain, and its findings are T1 to T4. Each row
+review ran the kit's models in small ngspice decks of the clock chain, and its findings are T1 to T4.
+The trim point then moved to the input of the final clock stage, the detector was given a StrongARM
+comparator, the core and the TAS were split into separate instances against mismatch, and the
+whole-circuit benches were given idle DACs during the calibration. That plan was reviewed again by a
+reviewer who read only the specification and the plan, worked the budgets by hand and ran small
+decks of the clock chain with the kit's models; its findings are V1 to V5. Each row
 below gives the failing case, its severity, the fix that the design carries and the test or run that
 covers it. "Open" means the case still fails or the covering part is not built yet, and the row is
 listed in ``signoff/pending``.
@@ -154,3 +159,36 @@ listed in ``signoff/pending``.
      - minor
      - Already handled: the logic clamps the code at 0 and 63.
      - ``make rtl-test`` runs nulls at -3, 0.3, 62.6, 63.4 and 70 codes and every integer null.
+   * - V1
+     - The image budget of the mismatch section adds its three 3-sigma terms (1.33, 0.88 and 1.22% of
+       the tone) to 2.009%, which is 33.94 dB, not the 34 dB that the plan claimed to meet.
+     - major
+     - Open: the budget now states the sum in dB against 1.995% (34 dB). Cutting the TAS or quad term
+       further costs whole-circuit run time, and ``make mismatch`` measures the whole circuit.
+     - ``doc/mismatch.rst`` (``make mismatch``, 20 samples at each of +/-15 mV).
+   * - V2
+     - The image budget left out the nominal trimmed residual, which the duty budget adds. With the
+       worst half step and the sampled ripple the duty term grows to 0.43 to 0.49%, and the image to
+       2.16 to 2.32%, 33.3 to 32.7 dB.
+     - major
+     - Open: the budget now carries the measured nominal residual (0.044%, ``image``, typical,
+       +15 mV), which gives 2.12% (33.5 dB) at 3 sigma, 0.5 dB short.
+     - ``doc/mismatch.rst``; the image row on the nominal circuit at every corner.
+   * - V3
+     - The steps 16, 8, 4, 2, 2 and 1 from code 32 reach -1 and 65, the plan stated no clamp, and the
+       search ends at the detector null, up to 3.6 codes beyond the crossing null that the
+       ``trim_reach_*`` rows bound.
+     - minor
+     - Already handled (see T4): the logic saturates the code at 0 and 63, and the plan now says so.
+     - ``make rtl-test`` runs nulls beyond both ends of the range.
+   * - V4
+     - A trim range of 4.0% each way does not follow from 31 or 32 steps of at most 0.121%.
+     - minor
+     - Fixed in the text: the ranges are the measured ones of each corner, and the step is a mean over
+       codes that are not uniform.
+     - ``clockchain`` rows ``trim_range_*``.
+   * - V5
+     - The power section gave stage 2 as 6 mA against 10 mA in the cell table.
+     - minor
+     - Fixed in the text: the clock buffer draws about 60 mA and the total is near 375 mW.
+     - Row ``power``.
