@@ -179,8 +179,9 @@ XMLN1 o1 o2 x1 gnd sg13_lv_nmos w=8u l=0.2u ng=2 as=2.32p ad=2.32p ps=17.2u pd=1
 XMLN2 o2 o1 x2 gnd sg13_lv_nmos w=8u l=0.2u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u $ latch, 1.6 um2 against latch offset
 XMLP1 o1 o2 vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u $ strong enough to regenerate at the slow corner, weak enough to act late
 XMLP2 o2 o1 vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u $ strong enough to regenerate at the slow corner, weak enough to act late
-XMR1 o1 ck vdl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ output reset to vdl, well on vdd
-XMR2 o2 ck vdl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ output reset to vdl, well on vdd
+XMR1 o1 ck vdl vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.7u pd=13.7u $ output reset to vdl within the reset phase after a decision, well on vdd
+XMR2 o2 ck vdl vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.7u pd=13.7u $ output reset to vdl, well on vdd
+XMEQ o1 ck o2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ equalizes the outputs, so no decision is remembered
 
 * Output inverters
 * The winning output dips to about vdd/2 before it recovers. The inverters have a low threshold,

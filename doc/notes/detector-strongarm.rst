@@ -126,3 +126,21 @@ near the trip point are not monotonic over about 1 mV, and the decision half a s
 trip point had not reached ``r2`` by the end of the run, so those samples print no
 ``decision_ps``. That span is under one code, inside the two codes that the redundant step of
 the search recovers.
+
+Attempt 7
+---------
+
+The first whole-circuit runs with Attempt 6 (``image``, typical, +15 and -15 mV, extracted core)
+ended at trim code 0 or 63 with ``cmp`` stuck at one level from the first decision on. The
+``detector`` testbench starts every decision from a DC operating point, where the 1 um reset PMOS
+has all the time it needs. In a running transient it must recharge the losing output together with
+``x1``, the tail node and ``x2`` through the latch NMOS and the wide input pair, about 300 fF, within
+the 0.8 ns reset phase, and a 3-ns debug run of the whole circuit showed the output at 0.1 V at the
+end of the reset. The next decision then repeated the last one.
+
+The reset PMOS are now 6 um, and a 4 um PMOS between ``o1`` and ``o2`` equalizes the two outputs
+during the reset, so that a partly recharged pair still starts the next decision balanced. The same
+debug run then showed both outputs at 0.95 V, equal within 5 mV, at the end of every reset. Over 30
+samples at the typical corner the 3-sigma offset is -0.185% and +0.167% (``detector``, schematic),
+as before. The whole-circuit ``image`` and ``whole`` rows now exercise the recovery at every corner,
+because every decision of the search follows one of the other sign or of the same sign.
