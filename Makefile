@@ -23,20 +23,20 @@ stimulus:
 	$(PYTHON) benches/stimulus.py
 
 # Run the whole circuit at the typical corner
-sim: deps cosim
+sim: deps cosim layout
 	signoff sim signoff/hoimux.toml whole --corner typical
 
 # Run the image bench over whole-circuit mismatch samples and record them in doc/mismatch.rst
 JOBS ?= 4
 MISMATCH_SAMPLES ?= 20
-MISMATCH_NETLIST ?= schematic
-mismatch: deps cosim
+MISMATCH_NETLIST ?= extracted core
+mismatch: deps cosim layout
 	signoff sim signoff/hoimux.toml image --corner typical --samples $(MISMATCH_SAMPLES) --at clock_offset=0.015 -j $(JOBS) --out build/mismatch/plus15
 	signoff sim signoff/hoimux.toml image --corner typical --samples $(MISMATCH_SAMPLES) --at clock_offset=-0.015 -j $(JOBS) --out build/mismatch/minus15
-	$(PYTHON) benches/mismatch.py "$(MISMATCH_NETLIST)" 15 build/mismatch/plus15 -15 build/mismatch/minus15
+	$(PYTHON) benches/mismatch.py "$(MISMATCH_NETLIST)" $(MISMATCH_SAMPLES) 15 build/mismatch/plus15 -15 build/mismatch/minus15
 
 # Run the image and duty at the reset code over mismatch samples, for the mismatch budget
-budget: deps cosim
+budget: deps cosim layout
 	signoff sim benches/design.toml budget --corner typical --out build/budget/nominal
 	signoff sim benches/design.toml budget --corner typical --at clock_offset=0.015 --out build/budget/offset
 	signoff sim benches/design.toml budget --corner typical --samples 30 -j $(JOBS) --out build/budget/samples

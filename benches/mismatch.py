@@ -30,14 +30,15 @@ def read_sample(folder):
     return values
 
 
-def samples(folder):
-    """Run logs of every sample below one signoff sim folder, in sample order."""
+def samples(folder, count):
+    """Figures of samples 1 to `count` below one signoff sim folder, in sample order."""
     runs = {}
     for run in folder.glob("spec/image/*sample_*"):
         runs[int(re.search(r"sample_(\d+)", run.name).group(1))] = run
-    if not runs:
-        sys.exit(f"{folder}: no sample runs")
-    return [(number, read_sample(runs[number])) for number in sorted(runs)]
+    missing = [number for number in range(1, count + 1) if number not in runs]
+    if missing:
+        sys.exit(f"{folder}: no run of sample {missing[0]}")
+    return [(number, read_sample(runs[number])) for number in range(1, count + 1)]
 
 
 def image_statistic(rejections_db):
@@ -67,10 +68,10 @@ def table(offset_mv, rows, netlist):
 
 
 def main():
-    if len(sys.argv) < 4 or len(sys.argv) % 2:
-        sys.exit("usage: mismatch.py NETLIST OFFSET_MV FOLDER [OFFSET_MV FOLDER ...]")
-    netlist = sys.argv[1]
-    runs = [(float(sys.argv[i]), Path(sys.argv[i + 1])) for i in range(2, len(sys.argv), 2)]
+    if len(sys.argv) < 5 or len(sys.argv) % 2 == 0:
+        sys.exit("usage: mismatch.py NETLIST SAMPLES OFFSET_MV FOLDER [OFFSET_MV FOLDER ...]")
+    netlist, count = sys.argv[1], int(sys.argv[2])
+    runs = [(float(sys.argv[i]), Path(sys.argv[i + 1])) for i in range(3, len(sys.argv), 2)]
     text = ["Whole circuit over mismatch", "===========================", "",
             "This file is written by ``benches/mismatch.py`` from the runs of ``make mismatch``: the",
             "``image`` bench over fixed-seed mismatch samples of the whole circuit at the typical corner, with",
@@ -83,7 +84,7 @@ def main():
                "     - Image at mean + 3 sigma, dB", "     - Untrimmed, mean + 3 sigma, dB", "     - Target"]
     for offset_mv, folder in runs:
         print(f"mismatch: reading {folder}", file=sys.stderr)
-        rows = samples(folder)
+        rows = samples(folder, count)
         text += table(offset_mv, rows, netlist) + [""]
         trimmed = [values["image_rejection_db"] for _, values in rows]
         untrimmed = [values["image_rejection_uncal_db"] for _, values in rows]

@@ -1,55 +1,78 @@
 CPU time
 ========
 
-Every simulation runs on one thread. The times below are wall-clock times of single runs on an
-8-core machine that was running other simulations at the same time, so they are upper bounds of the
-CPU time. They are compared with the plan's figures: 6 minutes for a whole-circuit run, 30 s for a
-detector run and about 25 minutes for all of CI.
+Every simulation runs on one thread. The times below are CPU times of single runs on the 8-core
+development machine while other simulations ran beside them, so they read somewhat high. CI runs
+every row at every corner and sample that the sign-off configurations name, and a slower machine
+with two cores was seen to take about 1.8 times as long for a whole-circuit run (9 against
+5 minutes), so the sum of the single runs is given at that speed too. CI has 120 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Corner
-     - Time
-     - Plan
-   * - ``whole``, 31.3 ns with the cosimulated logic
-     - typical / slow / fast
-     - 5 min 11 s / 4 min 41 s / 6 min 18 s
-     - 6 min
-   * - ``image``, 31.3 ns, one clock offset
-     - typical
-     - 5 min 18 s (three offsets in parallel, 15 min 53 s of CPU)
-     - 6 min
+     - Runs in CI
+     - One run
+     - All, this machine
+     - All, at 1.8 times
+   * - ``whole``, 28.3 ns with the cosimulated logic, extracted core
+     - 3
+     - about 7 min (6 min 59 s for ``image``, typical)
+     - 21 min
+     - 38 min
+   * - ``image``, one clock offset
+     - 9
+     - about 7 min
+     - 63 min
+     - 113 min
    * - ``detector``, one mismatch sample
-     - typical
-     - about 20 s
-     - 30 s
-   * - ``detstart``, both supply orders
-     - typical
-     - about 2 min
-     - none
+     - 90
+     - 23 to 25 s
+     - 36 min
+     - 65 min
+   * - ``clocknull``, one mismatch sample
+     - 90
+     - 13 to 15.5 s
+     - 22 min
+     - 39 min
    * - ``clockchain``
-     - typical / slow / fast
-     - 40 s / 40 s / 46 s
-     - none
-   * - ``sigpath``
-     - each
-     - about 4 s
-     - none
-   * - ``calsmoke``
-     - typical
-     - 0.9 s
-     - none
-   * - ``signoff run signoff/hoimux.toml``
-     - every corner and sample
-     - 12 min 15 s (82 min of CPU)
-     - none
-   * - all of CI (``.ci/run`` in a fresh clone)
-     - every corner and sample
-     - 12 min 41 s (83 min of CPU)
-     - 25 min
+     - 3
+     - 2.7 to 3.7 min
+     - 10 min
+     - 17 min
+   * - ``detstart``, both supply orders
+     - 3
+     - about 2 min
+     - 6 min
+     - 11 min
+   * - ``trimbits`` and its planted fault
+     - 6
+     - about 6 s
+     - 1 min
+     - 1 min
+   * - core: DRC, LVS, extraction, ``coretap`` and the planted tap fault
+     - 1 + 6
+     - 20 s, 25 s a ``coretap`` run
+     - 3 min
+     - 5 min
+   * - pytest, logic testbench, cosimulation and layout builds
+     - 1
+     - about 2 min
+     - 2 min
+     - 4 min
+   * - sum
+     -
+     -
+     - about 164 min
+     - about 295 min
 
-The fast-corner ``whole`` run is over the plan's 6 minutes by about 5%. ``signoff`` runs the 12
-whole-circuit runs, the 90 detector samples and the other benches in parallel on the 8 cores, so all
-of CI takes about half the plan's 25 minutes. On a 2-core machine it would take about 45 minutes.
+The sum is over the 200 minutes that CI can spend at the slower speed on two cores, and it is
+listed in ``signoff/pending`` as ``ci-time``. On this machine ``signoff`` runs eight simulations at
+a time, so CI itself takes far less than the sum. The whole-circuit runs take most of it. Their
+device count grew with the separate instances that the mismatch budget needs (336 npn13G2 against
+170 in the first cut), and the note on the whole-circuit run time records what was done about it:
+a shorter record (10%), idle DACs during the calibration with 2 ps steps (about 20%), and
+ngspice's default tolerance with 4 ps steps (about 40% more). What is left to try is fewer,
+larger devices where matching does not matter (the cascodes and dummy cascodes of the core, the
+detector's cascodes and tail), a narrower bracket and fewer steps in the detector's trip-point
+search, and a shorter ``clockchain``.

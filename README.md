@@ -3,7 +3,8 @@
 hoimux is a 2:1 analog multiplexer on IHP SG13G2 for the transmit path of an optical link. It
 interleaves two 8-bit 20 GS/s DACs into one 40 GS/s output line, and a duty-cycle calibration runs by
 itself at start-up: a detector watches the 20 GHz selector clock, and a successive-approximation
-search sets a 6-bit trim DAC in the clock buffer until the clock's duty cycle is 50%.
+search sets a 6-bit trim DAC, which injects at the input of the clock buffer's final stage, until the
+clock's duty cycle is 50%.
 
 ```
  in1p/n --[TAS1]--+                        +--[out CBS]-- outp/outn -- 50 ohm lines
@@ -11,7 +12,7 @@ search sets a 6-bit trim DAC in the clock buffer until the clock's duty cycle is
  in2p/n --[TAS2]--+        ^               +--[dummy CBS]-- rsil dummy loads
                            | clk_selp/n
  clkp/n --[CML 1 + EF]--[CML 2]--[CML 3]--[final EF]------------+
-              ^ trim current                                    |
+                          ^ trim current                        |
      [6-bit trim DAC] <-- trim[5:0] -- [SAR logic] <-- cmp -- [duty-cycle detector]
                                             ^ cal_clk 625 MHz, rst_n
 ```
@@ -57,25 +58,34 @@ benches in `benches/` at the corners and mismatch samples that the locked limits
 
 ## Using it
 
-You need the tools of this machine (ngspice 45, Verilator, Icarus Verilog, `signoff`) and Python 3
-with numpy and scipy. Two commands do all the set-up on a fresh machine:
+You need the tools of this machine (ngspice 45, Verilator, Icarus Verilog, Magic, KLayout, `signoff`)
+and Python 3 with numpy and scipy, which the make targets install. Two commands do all the set-up on a
+fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the cosimulation library of the calibration logic and runs the whole circuit at the typical corner, printing its figures (about 5 minutes) |
-| `make test` | runs what CI runs: the measurement tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
+| `make sim` | builds the cosimulation library of the calibration logic and runs the whole circuit at the typical corner, printing its figures (about 7 minutes) |
+| `make test` | runs what CI runs: the measurement tests, the logic testbench, the core layout and `signoff run` on every configuration in `signoff/` |
 
-`make pytest` and `make rtl-test` run the two test suites alone. While you design, run one bench at
-one corner with `signoff sim signoff/hoimux.toml BENCH --corner typical`.
+`make pytest` and `make rtl-test` run the two test suites alone, and `make layout` draws the core into
+`build/layout/core.gds`. While you design, run one bench at one corner with `signoff sim
+signoff/hoimux.toml BENCH --corner typical`. Two longer records are make targets and are not run in CI:
+
+| Command | What it does |
+|---|---|
+| `make mismatch` | runs `image` over 20 fixed-seed mismatch samples of the whole circuit at each of +15 and -15 mV (typical) and writes `doc/mismatch.rst` |
+| `make budget` | runs the design bench `budget` over 30 samples and splits each sample's image into the part that its duty error explains and the rest |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: `tas`, `core`, `clkbuf`, `trimdac`, `detector`, `bias` and the top `hoimux` |
+| `layout/` | the Magic script that draws the core, its make rules and the script that draws `doc/core_layout.png` |
 | `rtl/` | the calibration search `hoimux_cal`, its `d_cosim` wrapper and its Icarus testbench |
-| `benches/` | ngspice decks, the post script that measures their waveforms, and the generators of the DAC stimuli and of the junction printout |
+| `benches/` | ngspice decks, the post script that measures their waveforms, the generators of the DAC stimuli and of the junction printout, and `design.toml` with the design benches that no row judges |
 | `python/hoimux/` | slot-averaged spectra, duty cycle, settling, logic timing and junction extremes |
 | `tests/` | tests of the measurements on synthetic waveforms whose answers are known |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
+| `tests/faults/` | the planted faults, each a patch that the sign-off applies to a copy |
 | `doc/` | the architecture, the design review, the CPU times and a note for each design failure |
