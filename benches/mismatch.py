@@ -73,10 +73,10 @@ def main():
     netlist, count = sys.argv[1], int(sys.argv[2])
     runs = [(float(sys.argv[i]), Path(sys.argv[i + 1])) for i in range(3, len(sys.argv), 2)]
     text = ["Whole circuit over mismatch", "===========================", "",
-            "This file is written by ``benches/mismatch.py`` from the runs of ``make mismatch``: the",
-            "``image`` bench over fixed-seed mismatch samples of the whole circuit at the typical corner, with",
+            "This file is written by ``benches/mismatch.py`` from ``signoff sim`` runs as ``make mismatch`` starts them: the",
+            f"``image`` bench over the first {count} fixed-seed mismatch samples of the whole circuit at the typical corner, with",
             f"the {netlist}. Each sample calibrates itself from reset, and the trimmed figures are taken",
-            "20 ns after reset release. The design target is an image amplitude, at its mean plus 3 sigma",
+            "17 to 20.2 ns after reset release. The design target is an image amplitude, at its mean plus 3 sigma",
             f"over the samples, at least {TARGET_DB:.0f} dB below the tone. A sample that misses the",
             "specification's 34 dB is listed as missed.", ""]
     summary = ["", ".. list-table:: Summary", "   :header-rows: 1", "",

@@ -24,30 +24,38 @@ plan in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/hoimux.toml` of the schematic (no block is drawn
-yet, so no figure is from an extracted layout), with the bench named in the last column. "Untrimmed" is
-the same run before the reset release, with the trim DAC at its reset code. Where a row holds at
-several corners or clock offsets, the worst value is given.
+Every figure below comes from one `signoff run signoff/hoimux.toml` of this design, with the bench
+named in the last column. The core (quad, cascodes, final followers and clock taps) is drawn and
+simulated from its extraction, and every other block from its schematic. "Untrimmed" is the same run
+before the reset release, with the trim DAC at its reset code. Where a row holds at several corners
+or clock offsets, the worst value is given.
 
 | Figure | Specification's limit | Corner | After calibration | Untrimmed | Bench |
 |---|---|---|---|---|---|
-| ENOB at 937.5 MHz | at least 6.0 bit | typical / slow / fast | 7.99 / 8.15 / 7.74 bit | 7.53 / 7.54 / 7.33 bit | `whole` |
-| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, +15 mV | 48.0 dB | 20.7 dB | `image` |
-| Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: slow, +15 mV | 0.128% | 2.29% | `image` |
-| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.375 / 0.338 / 0.482% | | `detector` |
-| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.611%, not met | | `image`, `detector` |
+| ENOB at 937.5 MHz, extracted core | at least 6.0 bit | typical / slow / fast | 7.84 / 8.05 / 7.61 bit | 6.90 / 6.70 / 6.90 bit | `whole` |
+| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, -15 mV | 36.1 dB | 21.1 dB (slow, +15 mV) | `image` |
+| Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: slow, -15 mV | 0.343% | 1.75% | `image` |
+| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.185 / 0.226 / 0.248% | | `detector` |
+| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.590%, met | | `image`, `detector` |
+| Residual plus the root sum of squares of the detector offset and the null difference over mismatch (project goal) | at most 0.6% | worst of each | 0.706%, not met | | `image`, `detector`, `clocknull` |
 | Calibration settled after reset release | at most 20 ns | worst: fast, 0 mV | 15.0 ns | | `image` |
-| Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 477 mVppd | | `whole` |
-| Power from every supply, output terminations included | at most 480 mW | typical | 359 mW | | `whole` |
+| Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 478 mVppd | | `whole` |
+| Power from every supply, output terminations included | at most 480 mW | typical | 372 mW | | `whole` |
 | Model ENOB against the transistors at 937.5 MHz | within 0.4 bit | each | not built yet | | |
 
-The same run prints the design review's figures: the clock-to-trim latency is 0.142 ns (the logic is
-delayed to the budgeted 0.15 ns), the final followers carry at least 3.1 mA, and the worst junctions are
-1.56 V conducting VCE, 1.70 V off VCE, 1.30 V VCE with a high-impedance base and 0.36 V base-collector
-forward bias, all within the plan's limits.
+The same run prints the design review's figures. The clock-to-trim latency is 0.143 ns (the logic is
+delayed to the budgeted 0.15 ns). The final followers' current never falls below 0.10 of its mean by
+the conservative estimate from their VBE dip. The worst junctions are 1.57 V conducting VCE, 1.71 V
+off VCE, 1.33 V VCE with a high-impedance base and 0.34 V base-collector forward bias, all within the
+plan's limits. The drawn core passes `signoff run signoff/core.toml` with no DRC error, an LVS match,
+a phase skew of -2.3 fs between the two selector clocks at the quad bases against 25 fs, and its
+planted tap-length fault caught.
 
-What the specification asks for and is not met or not built yet is listed in `signoff/pending`, which
-CI prints.
+The rows that the run misses are listed, with their figures, in `signoff/pending`, which CI prints:
+the null difference over mismatch (0.265% against the project's 0.15%), the trim reach at the fast
+corner (one code past each end at 3 sigma), the StrongARM input gates with `iref` absent at the fast
+corner (25 mV above `vdd`), and the project goal above. The whole-circuit mismatch record of
+`make mismatch` is not written yet.
 
 ## Sign-off
 
