@@ -17,7 +17,7 @@ XMP4 rep_top pref vcc vcc sg13_hv_pmos w=45u l=1u ng=9 as=13.1p ad=13.1p ps=95.2
 * TAS replica
 * One tenth of a TAS side at the same current density, so vcm sets 9 mA per side.
 XQRD rep_top rep_top rep_mid gnd npn13G2 Nx=1  $ cancels the follower VBE
-XQRR rep_mid rep_mid rep_em gnd npn13G2 Nx=1  $ replica of the Nx=10 TAS device
+XQRR rep_mid rep_mid rep_em gnd npn13G2 Nx=1  $ one tenth of a TAS side, five Nx=2 instances
 XRRE rep_em gnd gnd rppd w=2.2u l=2u  $ ten times the TAS degeneration
 XCRT rep_top gnd cap_cmim w=14u l=14u  $ quiet follower base, 0.3 pF
 
