@@ -54,8 +54,10 @@ planted tap-length fault caught.
 The rows that the run misses are listed, with their figures, in `signoff/pending`, which CI prints:
 the null difference over mismatch (0.265% against the project's 0.15%), the trim reach at the fast
 corner (one code past each end at 3 sigma), the StrongARM input gates with `iref` absent at the fast
-corner (25 mV above `vdd`), and the project goal above. The whole-circuit mismatch record of
-`make mismatch` is not written yet.
+corner (25 mV above `vdd`), and the project goal above. `doc/mismatch.rst` records the first four
+whole-circuit mismatch samples at each of +15 and -15 mV (extracted core, typical): every sample is
+at least 34.4 dB after calibration, but the image at its mean plus 3 sigma over those samples is
+31.3 and 31.1 dB, short of the 34 dB design target.
 
 ## Sign-off
 
