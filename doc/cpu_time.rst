@@ -66,8 +66,10 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
      - about 164 min
      - about 295 min
 
-The sum is over the 200 minutes that CI can spend at the slower speed on two cores, and it is
-listed in ``signoff/pending`` as ``ci-time``. On this machine ``signoff`` runs eight simulations at
+``.ci/run`` in a fresh clone with an empty HOME took 41 min 31 s of wall time and 225 min of CPU on
+this machine, with four whole-circuit mismatch runs beside it, so its CPU figure reads high against
+the sum above. Either way the sum is over the 200 minutes that CI can spend at the slower speed on
+two cores, and it is listed in ``signoff/pending`` as ``ci-time``. On this machine ``signoff`` runs eight simulations at
 a time, so CI itself takes far less than the sum. The whole-circuit runs take most of it. Their
 device count grew with the separate instances that the mismatch budget needs (336 npn13G2 against
 170 in the first cut), and the note on the whole-circuit run time records what was done about it:
