@@ -1,9 +1,9 @@
 whole circuit at 14.6875 GHz, clock offset set by the rows
-.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=8n logic_delay=130p
+.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=4.8n logic_delay=130p
 .include benches/stim/dac_14g.inc
 .include benches/circuit.inc
-.option method=gear reltol=1e-3
-.tran 0.5p 28.3n 0 4p
+.option method=trap reltol=1e-3
+.tran 0.5p 25.1n 0 4p
 
 .control
 set num_threads=1

@@ -13,8 +13,8 @@ from hoimux import duty, junction, logic, spectrum  # noqa: E402
 from hoimux.waveform import WaveformError, load  # noqa: E402
 
 UNTRIMMED = (4.0e-9, 7.2e-9)
-TRIMMED = (25.0e-9, 28.2e-9)
-RELEASE = 8.0e-9
+TRIMMED = (21.8e-9, 25.0e-9)
+RELEASE = 4.8e-9
 TONE_BINS = {"whole": 3, "image": 47}
 IMAGE_BIN = 17
 SUPPLIES = (("v(vcc)", "i(vvcc)"), ("v(vdd)", "i(vvdd)"))

@@ -15,7 +15,7 @@ TONES = {"dac_937m": 3, "dac_14g": 47}
 
 # The DACs idle at mid code outside the two records and run from 0.5 ns before each, so the
 # calibration between them sees idle DACs, as at start-up, and the run takes larger steps there.
-ACTIVE = ((3.5e-9, 7.3e-9), (24.5e-9, 28.3e-9))
+ACTIVE = ((3.5e-9, 7.3e-9), (21.3e-9, 25.1e-9))
 
 
 def codes(tone_bin, bits=8, phase=0.3):

@@ -1,12 +1,12 @@
 whole circuit at 937.5 MHz with a +15 mV clock offset
-.param clock_offset=0.015 dac_delay=30p cal_phase=0.4n release=8n logic_delay=130p
+.param clock_offset=0.015 dac_delay=30p cal_phase=0.4n release=4.8n logic_delay=130p
 .include benches/stim/dac_937m.inc
 .include benches/circuit.inc
 
 * thermal voltage of the run, for the follower current estimate
 bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
-.option method=gear reltol=1e-3
-.tran 0.5p 28.3n 0 4p
+.option method=trap reltol=1e-3
+.tran 0.5p 25.1n 0 4p
 
 .control
 set num_threads=1
@@ -23,10 +23,10 @@ wrdata whole.txt v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln) v(vcc) i(vvcc
 let vt = v(thermal)[0]
 let vbe_p = v(xdut.clk3p) - v(xdut.ef_sinkp)
 let vbe_n = v(xdut.clk3n) - v(xdut.ef_sinkn)
-meas tran vbe_p_mean avg vbe_p from=4n to=28.2n
-meas tran vbe_n_mean avg vbe_n from=4n to=28.2n
-meas tran vbe_p_min min vbe_p from=4n to=28.2n
-meas tran vbe_n_min min vbe_n from=4n to=28.2n
+meas tran vbe_p_mean avg vbe_p from=4n to=25.0n
+meas tran vbe_n_mean avg vbe_n from=4n to=25.0n
+meas tran vbe_p_min min vbe_p from=4n to=25.0n
+meas tran vbe_n_min min vbe_n from=4n to=25.0n
 let dip = vbe_p_mean - vbe_p_min
 if vbe_n_mean - vbe_n_min > dip
   let dip = vbe_n_mean - vbe_n_min

@@ -283,10 +283,12 @@ detector null, up to about 3.5 codes further out, and saturates at codes 0 and 6
 Benches
 -------
 
-A whole-circuit bench ramps the supplies in 1 ns, holds ``rst_n`` low until 8 ns, records the
-untrimmed figures from 4.0 to 7.2 ns, releases reset, and records the trimmed figures from 25.0 to
-28.2 ns. The last trim step is taken about 13.4 ns after the release, so the trimmed record starts
-17 ns after it, and the settling figure can show any settling up to 20.2 ns after the release. Each
+A whole-circuit bench ramps the supplies in 1 ns, records the untrimmed figures from 4.0 to 7.2 ns
+and releases ``rst_n`` at 4.8 ns, during that record. The release passes the two synchroniser flops
+first, so the code moves only on the third rising edge of ``cal_clk`` after it (8.4 ns), after the
+record. The trimmed figures are recorded from 21.8 to 25.0 ns. The last trim step is taken about
+13.4 ns after the release, so the trimmed record starts 17 ns after it, and the settling figure can
+show any settling up to 20.2 ns after the release. Each
 DAC is an 8-bit NRZ source at 20 GS/s with 10 ps edges behind 50 ohm per side, DAC2 25 ps after DAC1.
 The DACs run from 0.5 ns before each record to its end and idle at mid code in between, as they
 would during a calibration at start-up. The run then needs 1 ps steps only around the records. The clock is a 0.6 Vppd sine behind 50 ohm per side with its offset added differentially.

@@ -44,6 +44,6 @@ The ``ib_dac`` line (the trim DAC pin) is judged before the first code change
 at 4.2 ns, with its value there as the final one. It settles within 1 mV
 about 0.1 ns after the untrimmed record starts. Note that code 100000 steers
 40 units into each rail, so a late unit current changes only the common-mode
-current during the untrimmed record, and the search starts at 8 ns. In a
+current during the untrimmed record, and the first code change of the search is at 8.4 ns. In a
 separate run at the typical corner the bias cell's own pmos line settled to
 1 mV at 3.5 ns.

@@ -70,3 +70,62 @@ The looser tolerance moves the trimmed duty by less than 0.01% and the ENOB by 0
 Attempt 3 is kept. The untrimmed duty moves by 0.09%, which is the size of the error that the
 untrimmed figures carry. The other benches keep 1e-4, because their rows resolve null differences of
 a few hundredths of a percent.
+
+Attempt 4 releases ``rst_n`` at 4.8 ns instead of 8 ns, during the untrimmed record. The release
+passes the two synchroniser flops of the logic, so the code still moves only at 8.4 ns, after the
+record, and every later event comes 3.2 ns (two ``cal_clk`` periods) earlier. The trimmed record is
+now 21.8 to 25.0 ns and the runs end at 25.1 ns. The 3.2 ns cut from the calibration took about
+1800 of the 16700 time points of ``image``, 11%.
+
+Attempt 5 integrates the two whole-circuit benches with the trapezoidal rule at the same tolerance.
+It took 23% fewer time points than Gear in the idle calibration (412 against 567 points a
+nanosecond), and a raised ``trtol`` left Gear's steps exactly as they were. The two ``whole`` runs
+below ran side by side on the same design and the same loaded machine, so their times compare. The
+two ``image`` runs ran at different times beside other simulations.
+
+.. list-table:: Attempt 4 design, typical corner, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - ``whole``, Gear
+     - ``whole``, trapezoidal
+     - ``image`` +15 mV, Gear
+     - ``image`` +15 mV, trapezoidal
+   * - ENOB or image after calibration
+     - 7.842 bit
+     - 7.891 bit
+     - 46.7 dB
+     - 47.0 dB
+   * - Untrimmed ENOB or image
+     - 6.896 bit
+     - 6.944 bit
+     - 23.3 dB
+     - 23.6 dB
+   * - Trimmed duty error, %
+     - -0.047
+     - +0.008
+     - -0.030
+     - -0.038
+   * - Untrimmed duty error, %
+     - 1.629
+     - 1.609
+     - 1.626
+     - 1.585
+   * - Settling, ns
+     - 12.57
+     - 12.27
+     - 12.37
+     - 12.87
+   * - Trim code
+     - 45
+     - 45
+     - 45
+     - 45
+   * - CPU time
+     - 8 min 42 s
+     - 6 min 42 s
+     - 6 min 55 s
+     - 5 min 58 s
+
+The search ends on the same code, and the figures move by at most 0.05 bit, 0.3 dB and 0.055% of
+duty, about the resolution of the crossing-time measurement at these steps. Attempt 5 is kept.
