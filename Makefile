@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps test pytest sim signoff stimulus mismatch budget clean
+.PHONY: all deps test pytest sim signoff stimulus mismatch budget crossed clean
 
 all: cosim
 
@@ -41,6 +41,11 @@ budget: deps cosim layout
 	signoff sim benches/design.toml budget --corner typical --at clock_offset=0.015 --out build/budget/offset
 	signoff sim benches/design.toml budget --corner typical --samples 30 -j $(JOBS) --out build/budget/samples
 	$(PYTHON) benches/budget.py build/budget/nominal build/budget/offset build/budget/samples
+
+# Run each block's shortest benches once at the crossed corners of the specification's ranges
+CROSSED_CORNERS := slow_cold_high,slow_hot_low,fast_hot_low,fast_cold_high,slow_fast_passives,fast_slow_passives
+crossed: deps cosim layout
+	signoff sim benches/crossed.toml detector detstart clocknull clockchain trimbits coretap tasgain --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed
 
 # Run every sign-off configuration
 signoff: deps cosim
