@@ -276,8 +276,9 @@ mismatch`` runs the whole circuit over 20 fixed-seed samples at each of +15 and 
 the trimmed and untrimmed image of every sample in ``doc/mismatch.rst``.
 
 The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock offset stays inside the
-trim range: the crossing null lies between codes 2.6 and 60.7 at mean +/- 3 sigma (``clocknull``,
-typical, extracted core), held to codes 0 to 63 by the rows ``trim_reach_*``. The search ends at the
+trim range: the crossing null lies between codes 3.0 and 60.5 at mean +/- 3 sigma at the typical
+corner and between 1.9 and 61.5 at the fast corner, the tightest (``clocknull``, 30 samples,
+extracted core), held to codes 0 to 63 by the rows ``trim_reach_*``. The search ends at the
 detector null, up to about 3.5 codes further out, and saturates at codes 0 and 63.
 
 Benches

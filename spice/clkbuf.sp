@@ -84,8 +84,11 @@ XQ2NE s2p e1n d2n gnd npn13G2 Nx=1  $ same
 XQ2NF s2p e1n d2n gnd npn13G2 Nx=1  $ same
 XQ2NG s2p e1n d2n gnd npn13G2 Nx=1  $ same
 XQ2NH s2p e1n d2n gnd npn13G2 Nx=1  $ same
-XRD2P d2p t2 gnd rppd w=16u l=2.2u  $ 40 ohm, DC gain near one
-XRD2N d2n t2 gnd rppd w=16u l=2.2u  $ same
+* The degeneration is rsil like the loads, so the DC gain to the trim taps holds over the
+* corners. With rppd it rose 9 % at the fast corner, where the chain's offset and the clock
+* offset then needed more codes than the trim has.
+XRD2P d2p t2 gnd rsil w=4u l=21.7u  $ 40 ohm, DC gain near one
+XRD2N d2n t2 gnd rsil w=4u l=21.7u  $ same
 XCE2 d2p d2n cap_cmim w=11.5u l=11.5u  $ 0.2 pF, zero near 10 GHz with the 80 ohm between emitters
 XRC2 vcc s2top gnd rppd w=16u l=2.5u  $ 45 ohm, 0.5 V common-mode drop
 * The taps are rsil, whose temperature coefficient raises the trim gain at 85 C and
