@@ -40,7 +40,7 @@ XLN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u p
 XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 .save v(vdd) v(vcc) v(bias) v(cal_clk) v(cmp) v(xdut.ck) v(xdut.mp) v(xdut.mn)
-.save v(xdut.o1) v(xdut.o2) v(xdut.r1) v(xdut.r2) v(xdut.s1) v(xdut.s2) v(xdut.q) v(xdut.qb)
+.save v(xdut.o1) v(xdut.o2) v(xdut.r1) v(xdut.r2) v(xdut.qb)
 .save v(xdut.f2p) v(xdut.f2n) v(xdut.tail) v(xdut.temit) v(xdut.cp) v(xdut.cn) v(xdut.vcb)
 .save v(xdut.op) v(xdut.on) v(xdut.fc) v(xdut.ep) v(xdut.en)
 .options method=gear reltol=1e-4 rshunt=1e8
@@ -56,7 +56,7 @@ foreach order 1 0
   reset
   tran 0.2n 500n
   let peak = 0
-  foreach node cal_clk xdut.ck xdut.mp xdut.mn xdut.o1 xdut.o2 xdut.r1 xdut.r2 xdut.s1 xdut.s2 xdut.q xdut.qb cmp
+  foreach node cal_clk xdut.ck xdut.mp xdut.mn xdut.o1 xdut.o2 xdut.r1 xdut.r2 xdut.qb cmp
     let top = vecmax(v($node))
     echo "  $node $&top V"
     if top gt peak

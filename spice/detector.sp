@@ -16,14 +16,10 @@ XRF2N f1n f2n gnd rppd w=4u l=2.9u b=0 $ 198 ohm, second pole with about 280 fF 
 * Bipolar devices keep the mirror line near 100 fF, so the tail follows the bias input within 1 ns.
 XQTR bias bias tref gnd npn13G2 Nx=1 $ 100 uA reference diode, pin near 1.1 V
 XRTR tref gnd gnd rppd w=1u l=7.7u b=0 $ 2 kohm, 0.2 V of degeneration sets the ratio
-XQT1 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT2 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT3 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT4 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT5 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT6 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT7 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
-XQT8 tail bias temit gnd npn13G2 Nx=4 $ 4 units of the 33, VCE under 1.4 V at the fast corner
+XQT1 tail bias temit gnd npn13G2 Nx=8 $ 8 units of the 33, VCE under 1.4 V at the fast corner
+XQT2 tail bias temit gnd npn13G2 Nx=8 $ 8 units of the 33
+XQT3 tail bias temit gnd npn13G2 Nx=8 $ 8 units of the 33
+XQT4 tail bias temit gnd npn13G2 Nx=8 $ 8 units of the 33
 XRTE temit gnd gnd rppd w=10u l=2.3u b=0 $ 61 ohm, 1/33 of the reference resistor
 
 * Cascode base divider
@@ -101,22 +97,9 @@ XQAN31 cn f2n tail gnd npn13G2 Nx=1 $ input B, own mismatch draw
 XQAN32 cn f2n tail gnd npn13G2 Nx=1 $ input B, own mismatch draw
 
 * Cascodes keep the Miller load off the filter
-XQCP1 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP2 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP3 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP4 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP5 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP6 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP7 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCP8 op vcb cp gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN1 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN2 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN3 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN4 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN5 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN6 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN7 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
-XQCN8 on vcb cn gnd npn13G2 Nx=1 $ about 200 uA each
+* Their area spread only moves alpha, so each side is one device.
+XQCP op vcb cp gnd npn13G2 Nx=8 $ about 1.6 mA
+XQCN on vcb cn gnd npn13G2 Nx=8 $ about 1.6 mA
 * A fully steered tail pulls one load down by twice the balanced drop. The drop is kept near
 * 0.5 V at the slow corner, so that the cascodes and the input pair stay within 0.4 V of forward
 * bias and the followers under 1.8 V even then.
@@ -126,46 +109,40 @@ XRLN vcc on gnd rppd w=8u l=9.45u b=0 $ 309 ohm, 0.5 V drop at the slow corner, 
 XCOP op gnd cap_cmim w=6.3u l=6.3u $ 60 fF, output pole near 5 GHz against clock ripple
 XCON on gnd cap_cmim w=6.3u l=6.3u $ 60 fF, output pole near 5 GHz against clock ripple
 
-* Emitter followers, 8 instances per side
-XQEP1 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP2 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP3 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP4 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP5 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP6 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP7 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEP8 fc op ep gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN1 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN2 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN3 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN4 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN5 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN6 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN7 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XQEN8 fc on en gnd npn13G2 Nx=1 $ level shift, own mismatch draw
-XRFC vcc fc gnd rppd w=4u l=3u b=0 $ 195 ohm, follower VCE under 1.8 V with the tail fully steered
+* Emitter followers, 4 instances per side
+XQEP1 fc op ep gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEP2 fc op ep gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEP3 fc op ep gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEP4 fc op ep gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEN1 fc on en gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEN2 fc on en gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEN3 fc on en gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XQEN4 fc on en gnd npn13G2 Nx=2 $ level shift, own mismatch draw
+XRFC vcc fc gnd rppd w=8u l=3u b=0 $ 98 ohm, follower VCE under 1.8 V with the tail fully steered
 
 * Divider into the 1.2 V domain
 * The tap is 0.4 of the follower output. With no bias current the followers sit at vcc - VBE and
-* the tap stays below vdd at every corner. Wide resistors keep the ratio error small, because the
+* the tap stays below vdd at every corner. Large resistors keep the ratio error small, because the
 * tap carries 0.4 of the follower level and a ratio error shows up as comparator offset.
-XRUP ep mp gnd rppd w=8u l=66u b=0 $ 2.15 kohm, 8 um wide for ratio matching
-XRDP mp gnd gnd rppd w=8u l=44u b=0 $ 1.44 kohm, also the follower load
-XRUN en mn gnd rppd w=8u l=66u b=0 $ 2.15 kohm, 8 um wide for ratio matching
-XRDN mn gnd gnd rppd w=8u l=44u b=0 $ 1.44 kohm, also the follower load
+* The tap resistance is held near 430 ohm, because every reset of the comparator lifts both taps
+* through the input pair, and with iref absent that kick sets the highest gate voltage.
+XRUP ep mp gnd rppd w=11.3u l=46.7u b=0 $ 1.07 kohm, 528 um2 for ratio matching
+XRDP mp gnd gnd rppd w=11.3u l=31.1u b=0 $ 0.72 kohm, also the follower load
+XRUN en mn gnd rppd w=11.3u l=46.7u b=0 $ 1.07 kohm, 528 um2 for ratio matching
+XRDN mn gnd gnd rppd w=11.3u l=31.1u b=0 $ 0.72 kohm, also the follower load
 
 * Logic rail
 * Every CMOS output overshoots its own supply for a few picoseconds through the gate-drain
-* capacitance of its devices. The clock, reset, inverter, latch and buffer stages therefore run
+* capacitance of its devices. The clock, reset, inverter and latch stages therefore run
 * from vdl, about 60 mV below vdd, so that no gate they drive rises above vdd. The StrongARM
 * core stays on vdd. The divider current keeps vdl from following the logic current.
-XRV1 vdd vdl gnd rppd w=2u l=2.3u b=0 $ 0.3 kohm
-XRV2 vdl gnd gnd rppd w=2u l=43.8u b=0 $ 5.7 kohm, 0.2 mA, vdl at 0.95 vdd
+XRV1 vdd vdl gnd rppd w=4u l=2.3u b=0 $ 0.15 kohm
+XRV2 vdl gnd gnd rppd w=4u l=43.8u b=0 $ 2.85 kohm, 0.4 mA, vdl at 0.95 vdd
 XCV vdl gnd cap_cmim w=26u l=26u $ 1.0 pF, holds vdl through each clock edge
 
 * Comparator clock, high while cal_clk is low
-XMCKN ck cal_clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u $ one stage, the tail starts 40 to 75 ps after the edge
-XMCKP ck cal_clk vdl vdl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ drives the tail and the resets
+XMCKN ck cal_clk gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ one stage, ck is at vdd/2 30 to 55 ps after the edge
+XMCKP ck cal_clk vdl vdl sg13_lv_pmos w=8u l=0.13u ng=4 as=2.32p ad=2.32p ps=17.2u pd=17.2u $ drives the tail and the resets
 
 * StrongARM latch
 * The wide input pair runs at a low overdrive, so its gain ahead of the latch is high and the
@@ -179,39 +156,28 @@ XMLN1 o1 o2 x1 gnd sg13_lv_nmos w=8u l=0.2u ng=2 as=2.32p ad=2.32p ps=17.2u pd=1
 XMLN2 o2 o1 x2 gnd sg13_lv_nmos w=8u l=0.2u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u $ latch, 1.6 um2 against latch offset
 XMLP1 o1 o2 vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u $ strong enough to regenerate at the slow corner, weak enough to act late
 XMLP2 o2 o1 vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u $ strong enough to regenerate at the slow corner, weak enough to act late
-XMR1 o1 ck vdl vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.7u pd=13.7u $ output reset to vdl within the reset phase after a decision, well on vdd
-XMR2 o2 ck vdl vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.7u pd=13.7u $ output reset to vdl, well on vdd
-XMEQ o1 ck o2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ equalizes the outputs, so no decision is remembered
+XMR1 o1 ck vdl vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ output reset to vdl within the reset phase after a decision, well on vdd
+XMR2 o2 ck vdl vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ output reset to vdl, well on vdd
+XMEQ o1 ck o2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.87p ad=0.87p ps=7.16u pd=7.16u $ equalizes the outputs, so no decision is remembered
 
 * Output inverters
-* The winning output dips to about vdd/2 before it recovers. The inverters have a low threshold,
-* so the dip never sets the latch, and both start every decision from the same state.
-XMIAN r1 o1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ low threshold
-XMIAP r1 o1 vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ low threshold
-XMIBN r2 o2 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ low threshold
-XMIBP r2 o2 vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ low threshold
+* The winning output dips to about vdd/2 before it recovers. The inverters have a threshold below
+* that dip, and both start every decision from the same state.
+XMIAN r1 o1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMIAP r1 o1 vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMIBN r2 o2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMIBP r2 o2 vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* Second inverters give active-low set inputs to a NAND latch, whose pull-ups are single PMOS
-XMSAN s1 r1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives one NAND input
-XMSAP s1 r1 vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives one NAND input
-XMSBN s2 r2 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives one NAND input
-XMSBP s2 r2 vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives one NAND input
-
-* NAND latch holds the decision through the reset phase
-XMQN1 q s2 nq gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND q
-XMQN2 nq qb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND q
-XMQP1 q s2 vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND q
-XMQP2 q qb vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND q
-XMBN1 qb s1 nqb gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND qb
-XMBN2 nqb q gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND qb
-XMBP1 qb s1 vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND qb
-XMBP2 qb q vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND qb
-
-* Output buffer, and a copy on q to balance the latch
-XMOBN cmp qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives the logic input
-XMOBP cmp qb vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives the logic input
-XMODN qd q gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ load copy
-XMODP qd q vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ load copy
+* Output latch holds the decision through the reset phase
+* Each inverter output pulls one side of a cross-coupled pair low through an NMOS twice as strong as
+* the PMOS it overpowers, and cmp is a latch node itself. A partial rise of the winning inverter
+* during the dip is undone by the losing side, which always ends high.
+XMSQ cmp r1 gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.7u pd=13.7u $ clears cmp
+XMSB qb r2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ sets cmp through qb
+XMKAN cmp qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMKAP cmp qb vdl vdl sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=13.7u pd=13.7u $ drives the logic input
+XMKBN qb cmp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMKBP qb cmp vdl vdl sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * Wire loads
 XCW_f1p f1p gnd cparasitic c=10f $ estimated wire
@@ -239,9 +205,6 @@ XCW_o1 o1 gnd cparasitic c=4f $ estimated wire
 XCW_o2 o2 gnd cparasitic c=4f $ estimated wire
 XCW_r1 r1 gnd cparasitic c=3f $ estimated wire
 XCW_r2 r2 gnd cparasitic c=3f $ estimated wire
-XCW_s1 s1 gnd cparasitic c=3f $ estimated wire
-XCW_s2 s2 gnd cparasitic c=3f $ estimated wire
-XCW_q q gnd cparasitic c=3f $ estimated wire
 XCW_qb qb gnd cparasitic c=3f $ estimated wire
 XCW_cmp cmp gnd cparasitic c=5f $ estimated wire
 XCW_cal_clk cal_clk gnd cparasitic c=20f $ estimated wire

@@ -62,3 +62,12 @@ reach 1.053 V (typical), 0.961 V (slow) and 1.156 V (fast), so ``sa_gate_margin_
 0.179 V and 0.104 V (``detstart``, schematic). The clock, reset and output stages now run from a
 rail at 0.95 vdd, and ``lv_gate_margin_v`` is -0.32 mV, -0.35 mV and -0.28 mV, from the StrongARM
 outputs alone (see the note on the overshoot of sg13_lv gates).
+
+Attempt 6 widened the reset of the StrongARM outputs against decisions that stuck (see the note
+on the StrongARM comparator, Attempt 7). With ``iref`` absent both outputs fall to ground on every
+decision, and the faster reset recharges the inner nodes within 0.2 ns, which lifted both input
+gates to 1.285 V at the fast corner, a ``sa_gate_margin_v`` of -25 mV. The divider now has half
+the tap resistance at the same ratio (see the same note, Attempt 8). With ``iref`` absent, in
+either supply order, the input gates reach 1.104 V (typical), 0.999 V (slow) and 1.217 V
+(fast), so ``sa_gate_margin_v`` is 0.096 V, 0.141 V and 0.043 V (``detstart``, schematic, with
+the 3 um equalizer of Attempt 12 in that note).

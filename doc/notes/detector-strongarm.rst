@@ -59,73 +59,14 @@ regenerate against the input pair current. In that sample a 24/0.2 um latch PMOS
 because it acts before the input pair has built up a difference, and an 8 um tail gave 0.05% but
 left ``cmp`` unresolved 0.75 ns after the edge at 0.9 mV.
 
-Attempt 6 is the design in ``spice/detector.sp``: a 12 um tail and 16/0.2 um latch PMOS. In sample
-16 at the slow corner every decision is resolved when it is read, and its offset is 0.126%.
-
-The decision time is taken half a trim step from the trip point. One trim step is about 0.1% of
-duty. In the ``detector`` testbench the duty of the clock is 50% + asin(voff / 0.4 V) / pi, so
-near the null 1 mV of ``voff`` is 0.0796% of duty and half a step (0.05%) is 0.628 mV. At the slow
-corner that is 4.7 mV at the comparator input. The testbench prints ``decision_ps`` from the
-falling edge of ``cal_clk`` at vdd/2 to the rising output inverter ``r2`` at vdd/2, because ``cmp``
-only moves when the latch held the other decision. The second inverter, the NAND latch and the
-output buffer add 0.1 to 0.2 ns to ``cmp`` at the slow corner.
-
-.. list-table:: ``detector`` testbench without mismatch, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - ``offset_pct``
-     - 0.005%
-     - -0.023%
-     - -0.005%
-   * - ``decision_ps``
-     - 367 ps
-     - 547 ps
-     - 317 ps
-   * - ``sa_gate_max_v``
-     - 0.851 V
-     - 0.761 V
-     - 0.949 V
-
-.. list-table:: ``detector`` testbench, 30 mismatch samples, default seed, schematic
-   :header-rows: 1
-
-   * - Corner
-     - Mean
-     - Sigma
-     - Mean - 3 sigma
-     - Mean + 3 sigma
-     - ``decision_ps``
-   * - typical
-     - -0.010%
-     - 0.058%
-     - -0.184%
-     - 0.165%
-     - 362 to 387 ps
-   * - slow
-     - -0.007%
-     - 0.082%
-     - -0.252%
-     - 0.239%
-     - 422 to 610 ps (28 samples)
-   * - fast
-     - -0.021%
-     - 0.078%
-     - -0.254%
-     - 0.213%
-     - 300 to 325 ps
-
-At the slow corner the comparator still regenerates slowly, because the latch NMOS and PMOS
-together have only about 0.1 V of overdrive at the metastable point on 1.14 V. Without mismatch,
-inputs under about 0.5 mV at the detector (3.7 mV at the comparator) leave ``cmp`` between the
-rails when it is read, which moves the trip point by -0.023%. In samples 27 and 28 the readings
-near the trip point are not monotonic over about 1 mV, and the decision half a step above the
-trip point had not reached ``r2`` by the end of the run, so those samples print no
-``decision_ps``. That span is under one code, inside the two codes that the redundant step of
-the search recovers.
+Attempt 6 used a 12 um tail and 16/0.2 um latch PMOS. In sample 16 at the slow corner every
+decision was resolved when it was read, and its offset was 0.126%. Over 30 samples its 3-sigma
+offset was 0.184% (typical), 0.252% (slow) and 0.254% (fast). Its decision time was then taken at
+the first output inverter ``r2``, from a DC operating point, half a trim step above the trip point:
+367 ps (typical), 547 ps (slow) and 317 ps (fast) without mismatch, and up to 610 ps over the slow
+samples. The second inverter, the NAND latch and the output buffer added 0.1 to 0.2 ns before
+``cmp``. At the slow corner the latch NMOS and PMOS together have only about 0.1 V of overdrive at
+the metastable point on 1.14 V, so the comparator regenerates slowly there.
 
 Attempt 7
 ---------
@@ -144,3 +85,186 @@ debug run then showed both outputs at 0.95 V, equal within 5 mV, at the end of e
 samples at the typical corner the 3-sigma offset is -0.185% and +0.167% (``detector``, schematic),
 as before. The whole-circuit ``image`` and ``whole`` rows now exercise the recovery at every corner,
 because every decision of the search follows one of the other sign or of the same sign.
+
+Attempt 8
+---------
+
+After Attempt 7, ``detstart`` gave a ``sa_gate_margin_v`` of -25 mV at the fast corner, with both
+input gates at 1.285 V, while the typical and slow corners stayed positive. With ``iref`` absent the
+tap sits at 0.4 of vcc - VBE, 1.10 V at the fast corner, and the comparator has no input
+difference, so both outputs fall to ground on every decision. The wider reset of Attempt 7 then
+recharges ``x1``, ``x2`` and the tail node to about 0.62 V within 0.2 ns, and that charge, coupled
+through the gate capacitance of the wide input pair, lifted both taps up to 0.19 V above their mean
+behind the 860 ohm of the divider.
+
+The divider is now 1.07 kohm over 0.72 kohm, the same ratio and the same resistor areas, so the tap
+resistance is 430 ohm and the same kick lifts the taps less and decays twice as fast. The followers
+carry twice the current, and their shared collector resistor is halved to 98 ohm, which keeps their
+VCE where it was. The input gates then reached 1.212 V at the fast corner (``detstart``, schematic),
+and every junction figure of ``detstart`` stays inside its limit.
+
+Attempt 9
+---------
+
+A transient with two decisions shows the slow corner as the search sees it. The first decision is
+taken 6 mV below the trip point, and the second half a trim step above it, after a full reset
+phase. With Attempt 7 at the slow corner, without mismatch, ``ck`` reached vdd/2 104 ps after the
+falling edge of ``cal_clk``, the losing output 323 ps after it and ``r2`` 553 ps after it, and
+``cmp`` had not moved 0.8 ns after the edge. At the typical corner ``cmp`` reached 0.85 vdd after
+675 ps. The bisection of the ``detector`` testbench at the slow corner read several decisions
+between the rails and put the trip point at -0.117%.
+
+Three things added up. The clock inverter took about 100 ps to swing ``ck``, which drives the
+tail, both resets and the equalizer, and ``vdl`` sagged by 45 mV under the logic current. The latch
+regenerates with a time constant near 60 ps at the slow corner, because both latch devices sit
+near threshold at the metastable point. The path after the StrongARM had five stages (an inverter,
+a second inverter, two NAND gates and the buffer), each about 70 ps at the slow corner on ``vdl``.
+
+The fix keeps the StrongARM core and changes what surrounds it.
+
+* The clock inverter is 4/8 um, and the ``vdl`` divider draws 0.4 mA (150 ohm over 2.85 kohm).
+* The reset PMOS are 4 um and the equalizer 2 um, which load the outputs less and lift them less
+  when ``ck`` rises. Without mismatch the outputs still return to within 26 mV of ``vdl`` and
+  within 2 mV of each other at the end of every reset phase at every corner.
+* Each output inverter (1/4 um) pulls one side of a cross-coupled pair low through an NMOS about
+  twice as strong as the PMOS it overpowers, and ``cmp`` is a node of that pair. A rising ``cmp``
+  now takes two stages after ``r2``, and a falling ``cmp`` one stage after ``r1``. A partial rise of
+  the winning inverter during the dip is undone, because the losing side always ends high.
+
+Three other changes were tried without mismatch at the slow corner and not kept. A 0.3 um latch
+NMOS was 20 ps slower, and a 16 um tail was 12 ps faster but risks the failure of Attempt 5. Output
+inverters with a 2 um NMOS were 8 ps slower than the 1 um ones. In the same transient the losing
+output now reaches vdd/2 240 ps after the edge at the slow corner, and ``cmp`` reaches 0.85 vdd after
+557 ps on the way up and 541 ps on the way down.
+
+Attempt 10
+----------
+
+The ``detector`` testbench took about 24 s of CPU per run, and the sign-off runs it 90 times. The
+cell had 105 npn13G2, which also slow every whole-circuit run.
+
+The input pair keeps its 32 instances per side, because the kit gives every npn13G2 instance its
+own 10% area spread whatever its Nx. The tail mirror is now four Nx=8 devices and each cascode one
+Nx=8 device, since their spread only moves the tail current or alpha. The followers are four Nx=2
+devices per side. Their VBE mismatch enters the comparator divided by the preamplifier gain, and
+halving the count adds about 1.5% to the offset sigma by estimate. The cell now has 79 npn13G2.
+
+The testbench bisects 7 times over +-7.5 mV of clock offset (+-0.6% of duty, the specification's
+limit) to 0.117 mV, instead of 8 times over +-15 mV. The clock falls at 0.15 ns instead of 0.75 ns,
+a whole number of 20 GHz periods later as before, and each run ends at 0.92 ns. Without mismatch at
+the typical corner, edges at 0.25, 0.45 and 0.75 ns gave the same trip point (0.0047%). A largest
+time step of 5 ps moved it by -0.6 mV, so 2.5 ps is kept, and 1.25 ps gave the same result as
+2.5 ps.
+
+Attempt 11
+----------
+
+Over 30 samples at the fast corner, sample 25 printed no ``decision_ps``. Its trip point from a DC
+operating point is +0.042%, but half a step above it, after the decision 6 mV below, the comparator
+decided low again. At the end of the reset phase its outputs differed by 1.2 mV and ``x1`` and
+``x2`` by 4 mV, in the direction of the previous decision, so the 2 um equalizer of Attempt 9 left
+more than half a step of memory in that sample.
+
+A 4 um equalizer, as in Attempt 7, brought ``cmp`` up 420 ps after the edge in sample 25. Over 30
+samples every sample at every corner then gave a ``decision_ps`` (410 to 430 ps typical, 567 to
+592 ps slow, 327 to 422 ps fast), and the 3-sigma offsets moved by less than 0.003%. With it,
+however, ``detstart`` stopped on a too small time step in the input pair at the typical and fast
+corners, 0.41 to 0.48 us into the runs without bias, and neither a junction gmin of 1e-10 S nor a
+largest step of 50 ps got past it. The 2 um equalizer was kept for a first run, so that every
+``detstart`` run completed, and the memory of sample 25 at the fast corner was left open.
+
+Attempt 12
+----------
+
+The equalizer is now 3 um in two fingers. Over 30 samples every sample at every corner gives a
+``decision_ps`` (sample 25 at the fast corner included), the 3-sigma offsets are those of the 2 um
+equalizer within 0.001%, and ``detstart`` completes at every corner with the margins below.
+
+Results
+-------
+
+The ``detector`` testbench bisects the trip point from a DC operating point, as before. It then
+runs one transient with two decisions and prints ``decision_ps``, the time from the falling edge of
+``cal_clk`` at vdd/2 to ``cmp`` at 0.85 vdd, about 0.1 vdd below its high level. The first decision
+is taken 6 mV below the trip point, and the input moves to half a trim step above the trip point
+0.3 ns later, 1.3 ns before the second edge. One trim step is about 0.1% of duty, and the duty of
+the clock is 50% + asin(voff / 0.4 V) / pi, so half a step is 0.628 mV of ``voff``. ``cmp`` must
+rise, and the outputs must have recovered from the opposite decision. The run prints no
+``decision_ps`` if ``cmp`` was not low before the edge or does not rise within 0.75 ns.
+
+.. list-table:: ``detector`` testbench without mismatch, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - ``offset_pct``
+     - -0.005%
+     - 0.005%
+     - -0.005%
+   * - ``decision_ps``
+     - 420 ps
+     - 567 ps
+     - 342 ps
+   * - ``sa_gate_max_v``
+     - 0.830 V
+     - 0.739 V
+     - 0.930 V
+
+.. list-table:: ``detector`` testbench, 30 mismatch samples, default seed, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - ``decision_ps``
+   * - typical
+     - -0.010%
+     - 0.062%
+     - -0.197%
+     - 0.177%
+     - 407 to 427 ps
+   * - slow
+     - -0.007%
+     - 0.054%
+     - -0.168%
+     - 0.153%
+     - 562 to 587 ps
+   * - fast
+     - -0.016%
+     - 0.082%
+     - -0.263%
+     - 0.231%
+     - 325 to 450 ps
+
+Every sample brings ``cmp`` to 0.85 vdd within 0.6 ns, and the logic reads it 0.8 ns after the
+edge. The slow corner no longer reads unresolved decisions half a step from the trip point, and its
+3-sigma offset fell from 0.226% to 0.168%. At the typical and fast
+corners the 3-sigma offset is 0.197% and 0.263%, about 6% more than the 0.185% and 0.248% of
+Attempt 7. The follower merge of Attempt 10 explains about 1.5% of that by estimate. The rest was
+not traced, and runs with one device group's mismatch at a time are the next step. Note that a
+30-sample sigma carries about 13% of sampling error, and that removing devices draws the mismatch
+of every later device anew.
+
+.. list-table:: ``detstart``, both supply orders, ``iref`` absent, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - ``sa_gate_max_v``
+     - 1.104 V
+     - 0.999 V
+     - 1.217 V
+   * - ``sa_gate_margin_v``
+     - 0.096 V
+     - 0.141 V
+     - 0.043 V
+
+A ``detector`` run without mismatch takes 12.6 s of CPU at the typical corner, against 32.8 s for
+Attempt 7 on the same machine and load. A ``detstart`` run takes about 280 s at the fast corner,
+against 330 s.

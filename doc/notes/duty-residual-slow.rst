@@ -30,3 +30,10 @@ detector's 3-sigma offset still holds (0.343% plus 0.254%, 0.597%), but the proj
 the null difference over mismatch does not. A faster comparator at the slow corner (less load on
 its outputs, a latch with more overdrive at 1.14 V) or sampling ``cmp`` later in the cycle is the
 next attempt.
+
+Attempt 2 made the comparator faster at the slow corner (see the note on the StrongARM comparator,
+Attempts 9 to 12). Over 30 mismatch samples at the slow corner, ``cmp`` now reaches 0.85 vdd
+between 562 and 587 ps after the falling edge of ``cal_clk`` for an input half a trim
+step from the trip point, after a decision of the opposite sign (``detector``, schematic). The
+whole-circuit ``image`` rows have not been run with this comparator yet, so the slow-corner
+residual is still the one given above.

@@ -53,3 +53,10 @@ of its thin-oxide NMOS and PMOS at 1.65 V at 125 °C (SG13G2 Process Specificati
 sections 2.1 NMOS and 2.2 PMOS). The highest lv gate in ``detstart`` is 1.2603 V at the fast
 corner, 0.39 V below that rating, so the excursion is accepted and ``lv_gate_margin_v`` is not
 held to zero.
+
+The later changes to the StrongARM reset (see the note on the StrongARM comparator, Attempts 7 to
+12) push its outputs further above vdd when vdd comes up before vcc. ``lv_gate_margin_v`` is now
+-33.4 mV (typical), -34.0 mV (slow) and -15.7 mV (fast) (``detstart``, schematic), and ``o1`` and
+``o2`` are the highest lv gates at every corner. The highest, 1.276 V at the fast corner, is still
+0.37 V below the rating above, so the excursion is accepted on the same grounds. Its cause was not
+traced further.
