@@ -73,7 +73,7 @@ vtrim0 trim0 0 dc 0
 
 * Skip the plain Newton attempt, which never converges at these operating points and costs
 * 100 iterations before gmin stepping takes over.
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4 noopiter klu
 .control
 set num_threads=1
 save v(clk_selp) v(clk_seln) v(xclkbuf.s2p) v(xclkbuf.s2n) v(clk3p) v(clk3n)
@@ -179,9 +179,12 @@ while step < 6
     if tf lt ta
       meas tran tf when dd=0 fall=2 td=150p
     end
-    meas tran lv avg dd from=$&ta to=$&tb
+
+    * Integrate over exactly one period. meas avg drops the pieces between ta or tb and the
+    * nearest time point, which put up to 0.06 % of error into the null difference.
+    meas tran area integ dd from=$&ta to=$&tb
     let duty = (tf - ta)/(tb - ta)*100
-    let mean = lv*1e3
+    let mean = area/(tb - ta)*1e3
     if step = 3
       set duty0 = "$&duty"
       set mean0 = "$&mean"
