@@ -3,8 +3,8 @@
 .param biased=0
 .param voff=0
 .param ramp={biased ? 1n : 100n}
-.param t_vcc={biased ? 0 : (analog_first ? 0 : 300n)}
-.param t_vdd={biased ? 0 : (analog_first ? 300n : 0)}
+.param t_vcc={biased ? 0 : (analog_first ? 0 : 150n)}
+.param t_vdd={biased ? 0 : (analog_first ? 150n : 0)}
 .param ibias={biased ? 100u : 0}
 .param amp={biased ? 0.2 : 0}
 
@@ -12,7 +12,7 @@
 .param cmdrop={biased ? (vdd < 3.2 ? 1.17 : (vdd > 3.4 ? 1.28 : 1.2)) : 0}
 
 * Supplies and bias current
-* Unbiased runs ramp the supplies in 100 ns, one 300 ns after the other, with iref open.
+* Unbiased runs ramp the supplies in 100 ns, one 150 ns after the other, with iref open.
 * Biased runs ramp both supplies and the 100 uA together in 1 ns.
 Vvcc vcc 0 pwl(0 0 {t_vcc} 0 {t_vcc+ramp} {vdd})
 Vvdd vdd 0 pwl(0 0 {t_vdd} 0 {t_vdd+ramp} {vdd_cmos})
@@ -54,7 +54,7 @@ set saworst = 0
 foreach order 1 0
   alterparam analog_first = $order
   reset
-  tran 0.2n 500n
+  tran 0.2n 300n
   let peak = 0
   foreach node cal_clk xdut.ck xdut.mp xdut.mn xdut.o1 xdut.o2 xdut.r1 xdut.r2 xdut.qb cmp
     let top = vecmax(v($node))
