@@ -15,36 +15,36 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
      - One run
      - All, this machine
      - All, at 1.8 times
-   * - ``whole``, 28.3 ns with the cosimulated logic, extracted core
+   * - ``whole``, 25.1 ns with the cosimulated logic, extracted core
      - 3
-     - about 7 min (6 min 59 s for ``image``, typical)
-     - 21 min
-     - 38 min
+     - about 6.7 min (6 min 42 s, typical)
+     - 20 min
+     - 36 min
    * - ``image``, one clock offset
      - 9
-     - about 7 min
-     - 63 min
-     - 113 min
+     - about 6 min (5 min 58 s, typical, +15 mV)
+     - 54 min
+     - 97 min
    * - ``detector``, one mismatch sample
      - 90
-     - 23 to 25 s
-     - 36 min
-     - 65 min
+     - about 12.6 s
+     - 19 min
+     - 34 min
    * - ``clocknull``, one mismatch sample
      - 90
-     - 13 to 15.5 s
+     - about 14.5 s
      - 22 min
      - 39 min
    * - ``clockchain``
      - 3
-     - 2.7 to 3.7 min
-     - 10 min
-     - 17 min
+     - 4.8 to 5.3 min
+     - 15 min
+     - 27 min
    * - ``detstart``, both supply orders
      - 3
-     - about 2 min
-     - 6 min
-     - 11 min
+     - about 2.8 min
+     - 8 min
+     - 15 min
    * - ``trimbits`` and its planted fault
      - 6
      - about 6 s
@@ -63,18 +63,24 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
    * - sum
      -
      -
-     - about 164 min
-     - about 295 min
+     - about 144 min
+     - about 258 min
 
-``.ci/run`` in a fresh clone with an empty HOME took 41 min 31 s of wall time and 225 min of CPU on
-this machine, with four whole-circuit mismatch runs beside it, so its CPU figure reads high against
-the sum above. Either way the sum is over the 200 minutes that CI can spend at the slower speed on
-two cores, and it is listed in ``signoff/pending`` as ``ci-time``. On this machine ``signoff`` runs eight simulations at
-a time, so CI itself takes far less than the sum. The whole-circuit runs take most of it. Their
-device count grew with the separate instances that the mismatch budget needs (336 npn13G2 against
-170 in the first cut), and the note on the whole-circuit run time records what was done about it:
-a shorter record (10%), idle DACs during the calibration with 2 ps steps (about 20%), and
-ngspice's default tolerance with 4 ps steps (about 40% more). What is left to try is fewer,
-larger devices where matching does not matter (the cascodes and dummy cascodes of the core, the
-detector's cascodes and tail), a narrower bracket and fewer steps in the detector's trip-point
-search, and a shorter ``clockchain``.
+The sum is still over the 200 minutes that CI can spend at the slower speed on two cores, and it
+is listed in ``signoff/pending`` as ``ci-time``. Its figures come from runs beside other
+simulations (four to fifteen at a time on eight cores), and the ``detstart`` figure is scaled from
+a run of the longer testbench that it replaced, so the sum reads high by an amount that was not
+measured. On this machine ``signoff`` runs eight simulations at a time, so CI itself takes far
+less than the sum.
+
+The whole-circuit runs take most of it. What was done about them is recorded in the note on the
+whole-circuit run time: a shorter record, idle DACs during the calibration, ngspice's default
+tolerance with 4 ps steps, the reset released during the untrimmed record (11% fewer time points)
+and the trapezoidal rule (23% fewer time points). The detector cell lost 26 of its 105 npn13G2
+where matching does not matter, which every whole-circuit run carries too. The ``detector``
+testbench takes about half its former time with a narrower bisection and shorter transients, and
+``clocknull`` skips the plain Newton attempt of its six operating points. ``detstart`` starts the
+second supply 150 ns after the first instead of 300 ns and ends at 300 ns instead of 500 ns, with
+the same figures within 0.2 mV at the fast corner. What is left to try is fewer, larger devices in
+the core's cascodes and dummy cascodes (they are drawn, so the layout changes too) and a cheaper
+``clockchain``.

@@ -32,15 +32,15 @@ or clock offsets, the worst value is given.
 
 | Figure | Specification's limit | Corner | After calibration | Untrimmed | Bench |
 |---|---|---|---|---|---|
-| ENOB at 937.5 MHz, extracted core | at least 6.0 bit | typical / slow / fast | 7.84 / 8.05 / 7.61 bit | 6.90 / 6.70 / 6.90 bit | `whole` |
-| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, -15 mV | 36.1 dB | 21.1 dB (slow, +15 mV) | `image` |
-| Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: slow, -15 mV | 0.343% | 1.75% | `image` |
-| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.185 / 0.226 / 0.248% | | `detector` |
-| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.590%, met | | `image`, `detector` |
-| Residual plus the root sum of squares of the detector offset and the null difference over mismatch (project goal) | at most 0.6% | worst of each | 0.706%, not met | | `image`, `detector`, `clocknull` |
+| ENOB at 937.5 MHz, extracted core | at least 6.0 bit | typical / slow / fast | 7.90 / 8.01 / 7.67 bit | 6.94 / 6.72 / 6.94 bit | `whole` |
+| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, -15 mV | 41.8 dB | 20.9 dB (slow, +15 mV) | `image` |
+| Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: slow, -15 mV | 0.192% | 1.77% (slow, +15 mV) | `image` |
+| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.197 / 0.168 / 0.263% | | `detector` |
+| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.455%, met | | `image`, `detector` |
+| Residual plus the root sum of squares of the detector offset and the null difference over mismatch (project goal) | at most 0.6% | worst of each | 0.536%, met | | `image`, `detector`, `clocknull` |
 | Calibration settled after reset release | at most 20 ns | worst: fast, 0 mV | 15.0 ns | | `image` |
 | Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 478 mVppd | | `whole` |
-| Power from every supply, output terminations included | at most 480 mW | typical | 372 mW | | `whole` |
+| Power from every supply, output terminations included | at most 480 mW | typical | 376 mW | | `whole` |
 | Model ENOB against the transistors at 937.5 MHz | within 0.4 bit | each | not built yet | | |
 
 The same run prints the design review's figures. The clock-to-trim latency is 0.143 ns (the logic is
