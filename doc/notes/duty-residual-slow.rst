@@ -35,5 +35,11 @@ Attempt 2 made the comparator faster at the slow corner (see the note on the Str
 Attempts 9 to 12). Over 30 mismatch samples at the slow corner, ``cmp`` now reaches 0.85 vdd
 between 562 and 587 ps after the falling edge of ``cal_clk`` for an input half a trim
 step from the trip point, after a decision of the opposite sign (``detector``, schematic). The
-whole-circuit ``image`` rows have not been run with this comparator yet, so the slow-corner
-residual is still the one given above.
+sign-off run of the whole circuit with this comparator (``image``, extracted core) left a trimmed
+duty error of -0.133, +0.058 and -0.192% at clock offsets of 0, +15 and -15 mV at the slow corner,
+no longer of one sign, and at most 0.081% at the typical corner and 0.171% at the fast corner. The
+worst, 0.192%, is about one and a half trim steps at the slow corner, and the project goal on the
+duty error after calibration is met with it (0.536% against 0.6%). Why the search still ends more
+than half a step from the crossing null there was not traced. The detector filter, which has half a
+``cal_clk`` period to follow each code change (see the note on detector settling), is the first
+suspect.
