@@ -65,9 +65,10 @@ replaces exactly the devices that it draws.
      - two-pole RC low-pass (150 ohm and 0.4 pF, then 200 ohm into the preamplifier input) on each
        final clock phase, cascoded npn13G2 preamplifier (32 instances per input, common-centroid,
        309 ohm loads) on a bipolar tail mirror, cascode base from a capacitively compensated divider
-       at 0.81 ``vcc``, 8-instance emitter followers, an rppd divider at 0.40 into the 1.2 V domain,
-       an NMOS-input StrongARM on ``vdd`` (sg13_lv, 16 um² inputs), output inverters, a NAND latch
-       and a clock inverter on a rail at 0.95 ``vdd``
+       at 0.81 ``vcc``, four Nx=2 emitter followers per side, an rppd divider at 0.40 into the 1.2 V
+       domain (430 ohm at the tap), an NMOS-input StrongARM on ``vdd`` (sg13_lv, 16 um² inputs),
+       output inverters that set a cross-coupled pair holding ``cmp``, and a clock inverter on a
+       rail at 0.95 ``vdd``
      - ``clk_selp clk_seln cal_clk cmp vcc vdd gnd bias``
    * - ``bias``
      - 100 uA reference mirror, 100 uA sources into each ``bias`` pin, TAS replica and follower for
@@ -182,7 +183,7 @@ Current and power
 
 At the typical corner: TAS 2 x 18 mA, clock buffer about 60 mA (stages 4, 10 and 10 mA, stage-1
 followers 2 x 2 mA, final followers 2 x 15 mA, bias copy 2 mA), stage-3 common-mode current a few mA,
-bias, trim DAC and detector about 12 mA. The total is near 113 mA from 3.3 V, about 375 mW with the
+bias, trim DAC and detector about 13.5 mA. The total is near 114 mA from 3.3 V, about 375 mW with the
 output terminations, against the specification's 480 mW. The README gives the measured power.
 
 Detector and calibration timing
@@ -190,10 +191,10 @@ Detector and calibration timing
 
 The detector's filter leaves 0.13 to 0.59 codes of a 16-code step 0.65 ns after the step, and its
 ripple at the decision is at most 0.06% of duty. Because the level shift ends in a resistive divider
-at 0.40 of the follower output, the comparator inputs stay at least 0.10 V below ``vdd`` also with
-``iref`` absent (``detstart``, every corner). The comparator is an NMOS-input StrongARM. Half a trim
-step (4.7 mV at its input at the slow corner) reaches its output inverter 0.55 ns after the falling
-edge of ``cal_clk`` at the slow corner, and ``cmp`` follows 0.1 to 0.2 ns later. The comparator
+at 0.40 of the follower output, the comparator inputs stay at least 0.04 V below ``vdd`` also with
+``iref`` absent (``detstart``, every corner). The comparator is an NMOS-input StrongARM. After a
+decision of the other sign, half a trim step brings ``cmp`` to 0.85 ``vdd`` within 0.59 ns of the
+falling edge of ``cal_clk`` at the slow corner in every one of 30 mismatch samples (``detector``). The comparator
 fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge. With the clock-to-trim
 latency budgeted at 0.15 ns the filter has 0.65 ns to settle. The search makes seven decisions with
 steps of 16, 8, 4, 2, 2 and 1 and a final rounding decision, which recovers an early error of up to two

@@ -163,16 +163,19 @@ listed in ``signoff/pending``.
      - The image budget of the mismatch section adds its three 3-sigma terms (1.33, 0.88 and 1.22% of
        the tone) to 2.009%, which is 33.94 dB, not the 34 dB that the plan claimed to meet.
      - major
-     - Open: the budget now states the sum in dB against 1.995% (34 dB). Cutting the TAS or quad term
-       further costs whole-circuit run time, and ``make mismatch`` measures the whole circuit.
+     - Open: with the faster detector and the null difference measured without the testbench's
+       end-point error, the budget is 1.88% (34.5 dB) at the typical corner. The whole circuit
+       over 20 samples at each of +/-15 mV gives 32.0 and 32.1 dB at mean plus 3 sigma, because
+       the error that the detector cannot see is about twice its budget (note on the image over
+       mismatch). The skew trim is the next step.
      - ``doc/mismatch.rst`` (``make mismatch``, 20 samples at each of +/-15 mV).
    * - V2
      - The image budget left out the nominal trimmed residual, which the duty budget adds. With the
        worst half step and the sampled ripple the duty term grows to 0.43 to 0.49%, and the image to
        2.16 to 2.32%, 33.3 to 32.7 dB.
      - major
-     - Open: the budget now carries the measured nominal residual (0.044%, ``image``, typical,
-       +15 mV), which gives 2.12% (33.5 dB) at 3 sigma, 0.5 dB short.
+     - Fixed in the budget: it carries the measured nominal residual (0.033%, ``image``, typical,
+       +15 mV). The measured whole-circuit figure is still short (see V1).
      - ``doc/mismatch.rst``; the image row on the nominal circuit at every corner.
    * - V3
      - The steps 16, 8, 4, 2, 2 and 1 from code 32 reach -1 and 65, the plan stated no clamp, and the

@@ -100,6 +100,15 @@ stepping (``gminsteps=0``) failed at all six operating points. None of it
 was kept. Each window still needs its own operating point, because the
 state at the end of another window carries the heating of stage 3.
 
+Attempt 8 followed a run at a crossed corner (slow devices, 85 C, 3.135 V,
+``make crossed``), where gmin stepping, source stepping and the transient
+operating point all failed with ``noopiter`` and KLU, and the run gave no
+figure. The same deck without the two options converged, and so did the deck
+with them and 1 Gohm from every node to ground (``rshunt=1e9``). The latter
+is kept. At that corner and at the typical corner the two converging decks
+agree within 0.001% of duty and 0.001 codes (``clocknull``, no mismatch,
+extracted core).
+
 ``clockchain`` is unchanged. A larger step would move its nominal null
 difference for the same reason, and its start from zero supplies is what
 the bias settling figures are read from. It takes its duty and mean from

@@ -52,12 +52,13 @@ a phase skew of -2.3 fs between the two selector clocks at the quad bases agains
 planted tap-length fault caught.
 
 The rows that the run misses are listed, with their figures, in `signoff/pending`, which CI prints:
-the null difference over mismatch (0.265% against the project's 0.15%), the trim reach at the fast
-corner (one code past each end at 3 sigma), the StrongARM input gates with `iref` absent at the fast
-corner (25 mV above `vdd`), and the project goal above. `doc/mismatch.rst` records the first four
-whole-circuit mismatch samples at each of +15 and -15 mV (extracted core, typical): every sample is
-at least 34.4 dB after calibration, but the image at its mean plus 3 sigma over those samples is
-31.3 and 31.1 dB, short of the 34 dB design target.
+the null difference over mismatch (0.222% at the fast corner against the project's 0.15%, six
+design attempts recorded) and the parts of the specification not built yet (the model, the logic
+bench and the flow). `doc/mismatch.rst` records 20 whole-circuit mismatch samples at each of +15 and
+-15 mV (extracted core, typical): one sample of 40 is under 34 dB after calibration (33.1 dB), and
+the image at its mean plus 3 sigma is 32.0 and 32.1 dB, short of the 34 dB design target, because
+the error that the detector cannot see dominates. `doc/crossed_corners.rst` records each block's
+shortest testbenches at six crossed corners of the specification's ranges.
 
 ## Sign-off
 
@@ -79,12 +80,13 @@ fresh machine:
 
 `make pytest` and `make rtl-test` run the two test suites alone, and `make layout` draws the core into
 `build/layout/core.gds`. While you design, run one bench at one corner with `signoff sim
-signoff/hoimux.toml BENCH --corner typical`. Two longer records are make targets and are not run in CI:
+signoff/hoimux.toml BENCH --corner typical`. Three longer records are make targets and are not run in CI:
 
 | Command | What it does |
 |---|---|
 | `make mismatch` | runs `image` over 20 fixed-seed mismatch samples of the whole circuit at each of +15 and -15 mV (typical) and writes `doc/mismatch.rst` |
 | `make budget` | runs the design bench `budget` over 30 samples and splits each sample's image into the part that its duty error explains and the rest |
+| `make crossed` | runs each block's shortest testbenches once at six crossed corners of the specification's ranges (`benches/crossed.toml`), recorded in `doc/crossed_corners.rst` |
 
 ## Layout of the repository
 
