@@ -71,10 +71,7 @@ vtrim2 trim2 0 dc 0
 vtrim1 trim1 0 dc 0
 vtrim0 trim0 0 dc 0
 
-* Skip the plain Newton attempt, which never converges at these operating points and costs
-* 100 iterations before gmin stepping takes over. Without it the operating point failed at slow
-* devices, 85 C and low supply, until every node got 1 Gohm to ground.
-.options method=gear reltol=1e-4 noopiter klu rshunt=1e9
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(clk_selp) v(clk_seln) v(xclkbuf.s2p) v(xclkbuf.s2n) v(clk3p) v(clk3n)

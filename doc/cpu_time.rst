@@ -66,20 +66,21 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
      - about 144 min
      - about 258 min
 
-The sum is still over the 200 minutes that CI can spend at the slower speed on two cores, and it
-is listed in ``signoff/pending`` as ``ci-time``. Its figures come from runs beside other
-simulations (four to fifteen at a time on eight cores), and the ``detstart`` figure is scaled from
-a run of the longer testbench that it replaced, so the sum reads high by an amount that was not
-measured. On this machine ``signoff`` runs eight simulations at a time, so CI itself takes far
-less than the sum.
+The figures of the table come from runs beside other simulations (four to fifteen at a time on
+eight cores), and the ``detstart`` figure is scaled from a run of the longer testbench that it
+replaced, so the sum reads high. ``.ci/run`` in a fresh clone with an empty HOME, with nothing else
+running, took 18 min 37 s of wall time and 125 min of CPU on this machine, eight simulations at a
+time. That CPU figure covers every run of CI, so at 1.8 times it is about 225 minutes, still over the
+200 minutes that CI can spend at the slower speed on two cores. It is listed in
+``signoff/pending`` as ``ci-time``.
 
 The whole-circuit runs take most of it. What was done about them is recorded in the note on the
 whole-circuit run time: a shorter record, idle DACs during the calibration, ngspice's default
 tolerance with 4 ps steps, the reset released during the untrimmed record (11% fewer time points)
 and the trapezoidal rule (23% fewer time points). The detector cell lost 26 of its 105 npn13G2
 where matching does not matter, which every whole-circuit run carries too. The ``detector``
-testbench takes about half its former time with a narrower bisection and shorter transients, and
-``clocknull`` skips the plain Newton attempt of its six operating points. ``detstart`` starts the
+testbench takes about half its former time with a narrower bisection and shorter transients.
+``detstart`` starts the
 second supply 150 ns after the first instead of 300 ns and ends at 300 ns instead of 500 ns, with
 the same figures within 0.2 mV at the fast corner. What is left to try is fewer, larger devices in
 the core's cascodes and dummy cascodes (they are drawn, so the layout changes too) and a cheaper

@@ -104,10 +104,10 @@ rows ``trim_range_up`` and ``trim_range_down`` (at least 3.11% and 3.14%, at ``f
 Two testbenches gave no figure at one crossing each:
 
 * ``clocknull`` at ``slow_hot_low``: gmin stepping, source stepping and the transient operating
-  point all failed. The options that skip the plain Newton attempt had made the operating point
-  fragile. With 1 Gohm from every node to ground the run converges, and the deck now carries it
-  (see the note on the clock testbench run time, Attempt 8). Rerun at ``slow_hot_low`` and
-  ``typical`` without mismatch, the null difference is -0.014% and -0.002% at +15 mV.
+  point all failed. The options that skip the plain Newton attempt and select KLU had made the
+  operating point fragile, and the deck no longer carries them (see the note on the clock testbench
+  run time, Attempts 8 and 9). Rerun at ``slow_hot_low`` and ``typical`` without mismatch, the null
+  difference is -0.014% and -0.002% at +15 mV.
 * ``detstart`` at ``slow_hot_low``: the transient without bias stops on a too small time step in
   the input pair of the preamplifier (``xqap01``) just after the second supply has ramped, in the
   testbench with 150 ns between the supplies as in the testbench with 300 ns. The kit's npn13G2

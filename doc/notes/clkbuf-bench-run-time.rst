@@ -104,10 +104,20 @@ Attempt 8 followed a run at a crossed corner (slow devices, 85 C, 3.135 V,
 ``make crossed``), where gmin stepping, source stepping and the transient
 operating point all failed with ``noopiter`` and KLU, and the run gave no
 figure. The same deck without the two options converged, and so did the deck
-with them and 1 Gohm from every node to ground (``rshunt=1e9``). The latter
-is kept. At that corner and at the typical corner the two converging decks
-agree within 0.001% of duty and 0.001 codes (``clocknull``, no mismatch,
-extracted core).
+with them and 1 Gohm from every node to ground (``rshunt=1e9``). At that
+corner and at the typical corner the two converging decks agree within
+0.001% of duty and 0.001 codes (``clocknull``, no mismatch, extracted core).
+The deck with ``rshunt`` then failed in the same way at slow sample 9 of the
+sign-off run in CI.
+
+Attempt 9 drops ``noopiter`` and KLU again, so the plain Newton attempt
+comes first, as in the deck before Attempt 1. Every one of the 90 samples
+converges (``clocknull``, 30 samples at each of typical, slow and fast,
+extracted core), and so does the crossed corner above. The 3-sigma figures
+are those of the deck with both options to the last printed digit (null
+difference 0.215% and 0.222% at the fast corner, trim reach 1.9 to 61.5
+codes). The saving of Attempts 1 and 6 is given up for an operating point
+that converges at every corner and sample run so far. Attempt 4 is kept.
 
 ``clockchain`` is unchanged. A larger step would move its nominal null
 difference for the same reason, and its start from zero supplies is what
