@@ -34,17 +34,22 @@ def level(values, index, period):
     return 0.0
 
 
-def pwl(values, period):
-    """An NRZ PWL source with 10 ps edges that changes at multiples of `period`."""
-    points = [(0.0, level(values, 0, period))]
+def points(values, period):
+    """Corners of an NRZ source with 10 ps edges that changes at multiples of `period`."""
+    corners = [(0.0, level(values, 0, period))]
     for index in range(1, int(STOP / period)):
         time = index * period
         before, after = level(values, index - 1, period), level(values, index, period)
-        if before == after and points[-1][1] == after:
+        if before == after and corners[-1][1] == after:
             continue
-        points.append((time - EDGE / 2, before))
-        points.append((time + EDGE / 2, after))
-    return " ".join(f"{time * 1e12:.1f}p {value:.6f}" for time, value in points)
+        corners.append((time - EDGE / 2, before))
+        corners.append((time + EDGE / 2, after))
+    return corners
+
+
+def pwl(values, period):
+    """An NRZ PWL source, as ngspice text."""
+    return " ".join(f"{time * 1e12:.1f}p {value:.6f}" for time, value in points(values, period))
 
 
 def main():
