@@ -1,5 +1,5 @@
 image at the reset code, short record for the mismatch budget
-.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=1u logic_delay=130p
+.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=1u
 .include benches/stim/dac_14g.inc
 .include benches/circuit.inc
 .option method=gear reltol=1e-4

@@ -37,8 +37,12 @@ xdut vcc vdd 0 iref in1p in1n in2p in2n vcm vcmc clkp clkn outp outn
 
 * calibration logic through d_cosim
 * Every bridge is set, because the XSPICE defaults (1 V and 2 V thresholds, 1 ns delays) stall the
-* search. The cosimulation delay puts the clock-to-trim latency at the budgeted 0.15 ns rather than
-* at the few ps of bare RTL, so the filter gets only the settling time that the routed logic leaves.
+* search. The cosimulation delay puts the clock-to-trim latency at that of the routed logic at the
+* Liberty corner of the same process direction (0.613, 0.397 and 0.271 ns at the slow, typical and
+* fast corners with the 5% derate, flow testbench), rounded up to 0.615, 0.400 and 0.275 ns, so the
+* filter gets only the settling time that the routed logic leaves. The bridges add about 13 ps.
+* The rows routed_clock_to_trim_* hold the flow to these values.
+.param logic_delay={vdd_cmos < 1.17 ? 602e-12 : (vdd_cmos > 1.23 ? 262e-12 : 387e-12)}
 .model tologic adc_bridge(in_low={vdd_cmos/2} in_high={vdd_cmos/2} rise_delay=1p fall_delay=1p)
 .model toanalog dac_bridge(out_low=0 out_high={vdd_cmos} out_undef={vdd_cmos/2} t_rise=20p t_fall=20p)
 .model calcore d_cosim(simulation="$ROOT/build/cosim/hoimux_cal_cosim.so" delay={logic_delay})

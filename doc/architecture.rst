@@ -195,14 +195,49 @@ at 0.40 of the follower output, the comparator inputs stay at least 0.04 V below
 ``iref`` absent (``detstart``, every corner). The comparator is an NMOS-input StrongARM. After a
 decision of the other sign, half a trim step brings ``cmp`` to 0.85 ``vdd`` within 0.59 ns of the
 falling edge of ``cal_clk`` at the slow corner in every one of 30 mismatch samples (``detector``). The comparator
-fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge. With the clock-to-trim
-latency budgeted at 0.15 ns the filter has 0.65 ns to settle. The search makes seven decisions with
+fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge. The plan budgeted the
+clock-to-trim latency at 0.15 ns, which left the filter 0.65 ns to settle. The routed logic takes
+0.613, 0.397 and 0.271 ns at the kit's slow, typical and fast Liberty corners with a 5% derate, and the
+whole-circuit testbenches apply 0.615, 0.400 and 0.275 ns at the slow, typical and fast corners, so
+the filter has 0.19 to 0.53 ns. The search makes seven decisions with
 steps of 16, 8, 4, 2, 2 and 1 and a final rounding decision, which recovers an early error of up to two
 codes. The steps add up to 33 codes each way, so the logic saturates the code at 0 and 63 rather
 than letting it wrap. Two cycles of reset synchronisation, seven decisions and one cycle to raise ``done`` take 10
 cycles, 16.0 ns, against the specification's 20 ns. The comparator's latch and the code register
 together form the synchroniser of ``cmp``. Because 20 GHz is exactly 32 times 625 MHz, the residual
 ripple is sampled at one phase and acts as a fixed offset.
+
+One decision a cycle needs the comparator's decision time, the logic from ``cmp`` to the code
+register, the clock-to-trim latency and the filter's settling to fit in the 1.6 ns period. At the
+kit's slow Liberty corner the comparator takes 0.6 ns, the path from ``cmp`` through the select to
+the register about 0.74 ns, and the routed clock-to-trim latency is 0.613 ns, about 1.9 ns before any
+settling. The routed block has a ``cmp`` slack of -0.372 ns and a worst setup slack of -0.579 ns at
+that corner, and at the fast corner its clock-to-trim latency (0.271 ns) still misses the 0.15 ns
+output budget. The search therefore cannot close timing at one decision a cycle with this
+comparator and cell library. Two cycles a decision would leave the filter 1 ns but take 27 ns, over
+the specification's 20 ns. The cosimulated logic of the whole-circuit testbenches applies the
+routed output latency but captures ``cmp`` with no setup time, so those testbenches cannot show
+the missed ``cmp`` budget. The note on the calibration logic's timing gives the figures and the
+options.
+
+The real-number model (``model/hoimux_model.sv``) has the same structure: the two TAS as gain with
+odd-order terms and one pole, the selector as two complementary switching functions whose duty follows
+the clock offset and the trim code and whose phases carry the measured skew, the output pole into the
+lines, the detector's filter, offset and sampled comparator, and the real ``hoimux_cal``. The
+``model`` testbench takes every parameter from block runs at the same corner, with the drawn core
+extracted, and runs the model on full-scale tones at 937.5 MHz, 14.6875 GHz and 18.4375 GHz (bin 59,
+the first coherent bin above 18 GHz) and on a 40 GBd PAM-4 pattern, each at +15 mV of clock offset.
+It prints the image and the final trim code beside the ENOB, so that the model can be compared with
+the transistors where the duty matters, and not only at 937.5 MHz, where it hardly does. The
+``logic`` testbench runs the search in Icarus against the model's clock and detector, with the slow
+corner's filter and the plan's 0.15 ns clock-to-trim latency, so that it judges the search itself;
+``make calyield`` records the search at the routed latencies. It checks the final code against the one that nulls the duty, for nulls inside the
+range, beyond both ends, with detector offsets and with one decision flipped near the null, checks
+a reset in the middle of a search and a ``cal_clk`` that starts after the release, and counts every
+unknown output after the first reset. The ``flow`` testbench takes ``hoimux_cal`` through the kit's
+OpenROAD flow, counts routing, antenna and open-net violations, and times the routed block at the
+slow and fast Liberty corners with a 5% derate, with ``cmp`` arriving 0.6 ns at most and 0.3 ns at
+least after the falling edge of ``cal_clk`` and the outputs due 0.15 ns after its rising edge.
 
 Mismatch budget
 ---------------

@@ -12,7 +12,10 @@ The trim point then moved to the input of the final clock stage, the detector wa
 comparator, the core and the TAS were split into separate instances against mismatch, and the
 whole-circuit benches were given idle DACs during the calibration. That plan was reviewed again by a
 reviewer who read only the specification and the plan, worked the budgets by hand and ran small
-decks of the clock chain with the kit's models; its findings are V1 to V5. Each row
+decks of the clock chain with the kit's models; its findings are V1 to V5. When the routed logic's
+clock-to-trim latency replaced the 0.15 ns budget and the model, logic and flow testbenches were
+added to the plan, a reviewer who read only the specification and the new plan worked the loop's
+timing and replayed the search in Python, without circuit simulation; its findings are W1 to W9. Each row
 below gives the failing case, its severity, the fix that the design carries and the test or run that
 covers it. "Open" means the case still fails or the covering part is not built yet, and the row is
 listed in ``signoff/pending``.
@@ -33,7 +36,7 @@ listed in ``signoff/pending``.
      - Every bridge and the ``d_cosim`` delay are set in the whole-circuit benches: thresholds at
        ``vdd_cmos``/2, output high ``vdd_cmos``, 1 ps input delays, 20 ps output edges.
      - ``whole`` and ``image`` print ``clock_to_trim_ns``; rows ``duty_residual`` and ``cal_settle``.
-       The planted logic fault with one extra cycle of latency is open.
+       The planted logic fault with one extra register on ``cmp`` fails the ``logic`` testbench.
    * - R2
      - Trim injected at the stage-3 output adds DC to the node that the detector averages, leaving
        0.71% of duty at +15 mV of clock offset.
@@ -108,10 +111,12 @@ listed in ``signoff/pending``.
        and nothing constrains the ``cmp`` input or the ``trim`` outputs in the flow.
      - major
      - The whole-circuit benches delay the cosimulated logic so that the clock-to-trim latency is
-       the budgeted 0.15 ns, and print it. The flow must constrain ``cmp`` as arriving half a
+       that of the routed logic at each corner (first the budgeted 0.15 ns), and print it. The flow must constrain ``cmp`` as arriving half a
        ``cal_clk`` period plus the comparator delay after the falling edge, and the ``trim`` outputs
        to 0.15 ns after the rising edge at the slow corner.
-     - ``clock_to_trim_ns`` of ``whole`` and ``image``. The flow and its constraints are open.
+     - ``clock_to_trim_ns`` of ``whole`` and ``image``; the ``flow`` testbench with exactly these
+       constraints, which the routed logic misses (see W1). The whole-circuit testbenches now apply
+       the routed latency of each corner.
    * - S2
      - With ``vcc`` up and ``iref`` absent the preamplifier and level-shift currents are zero, so
        the followers could pull the StrongARM gates to about 2.5 V, and no planned bench ran that
@@ -195,3 +200,72 @@ listed in ``signoff/pending``.
      - minor
      - Fixed in the text: the clock buffer draws about 60 mA and the total is near 375 mW.
      - Row ``power``.
+   * - W1
+     - One decision a cycle needs the comparator's 0.59 ns, 0.57 to 0.74 ns from ``cmp`` to the
+       register and the 0.613 ns clock-to-trim latency, 1.77 to 1.94 ns before any settling, against
+       the 1.6 ns period. A one-pole fit to the filter's slow-corner residue leaves 6.3 codes of a
+       16-code step after the remaining 0.185 ns, and a replay of the search ends 5.25 codes (0.64%
+       of duty) off. Two cycles a decision take 27.2 ns.
+     - blocker
+     - Open. The flow keeps the constraints of case S1 and misses them (worst setup slack -0.579
+       ns); the whole-circuit testbenches apply the routed latency at each corner, and the model
+       records the search at those latencies. A change of the calibration timing (candidate codes
+       selected at the trim drivers by the comparator's latched outputs) is the next step.
+     - ``flow`` rows; ``make calyield``; note on the calibration logic's timing.
+   * - W2
+     - The cosimulated logic captures ``cmp`` with no setup time, 0.21 ns after it settles, where
+       the routed logic needs 0.57 to 0.74 ns, so the whole-circuit testbenches cannot show a missed
+       ``cmp`` budget.
+     - major
+     - Open, stated in the plan and in the README. The ``flow`` testbench reports the ``cmp`` slack
+       at both corners.
+     - ``flow`` prints ``cmp_slack_slow_ns`` and ``cmp_slack_fast_ns``.
+   * - W3
+     - The comparator is timed only half a trim step from its trip point, while every search in an
+       ideal replay meets a decision under half a step and 10% one under 0.05 code. A late decision
+       that reaches the six code registers at different times can mix two candidate codes that
+       differ in up to five bits (31 codes off).
+     - major
+     - Open. ``cmp`` now only selects between two codes prepared a cycle ahead, but it still drives
+       six registers; the change of calibration timing in W1 must bring it into one register or
+       select and budget a resolution time.
+     - ``detector`` prints ``decision_ps`` at half a step; no testbench covers smaller inputs yet.
+   * - W4
+     - At 937.5 MHz a 1% duty error costs about 0.06 bit, so a model whose duty per code, skew or
+       bandwidth is off by a factor of two still agrees within 0.4 bit.
+     - major
+     - Fixed: the ``model`` testbench also prints the image at 14.6875 GHz before and after the
+       calibration and the final trim code, which the datasheet compares with the ``image``
+       testbench at +15 mV.
+     - ``model`` figures ``image_rejection_db``, ``image_rejection_uncal_db``, ``trim_code_14g``.
+   * - W5
+     - The plan named no reset test that fails on an unknown output, no self-checked final codes, no
+       nulls beyond the range and no violation count in the flow.
+     - major
+     - Already built, and now described in the plan: the ``logic`` testbench checks each final code,
+       nulls beyond both ends, a reset in the middle of a search and a late ``cal_clk``, and counts
+       unknown outputs; the ``flow`` testbench counts routing, antenna and open-net violations.
+     - Rows ``logic_bench``, ``logic_reset``, ``flow_violations``.
+   * - W6
+     - 18.4 GHz is 58.88 bins of the 128-point record, so a tone there is not coherent.
+     - minor
+     - Already handled: the stretch tone is bin 59 (18.4375 GHz), and the plan now says so.
+     - ``model`` figure ``enob_18g``.
+   * - W7
+     - Seven decisions leave the null within one code, 0.104 to 0.121% of duty, not half a step.
+     - minor
+     - No change: the duty budget carries a full trim step (0.10%), and the row ``duty_residual``
+       judges the measured residual.
+     - Row ``duty_residual``.
+   * - W8
+     - The plan's own 2.00% image term is 33.98 dB, and at the fast corner the budget gives 2.02%,
+       33.9 dB.
+     - minor
+     - Open, with V1: the image over mismatch is listed as not met.
+     - ``doc/mismatch.rst``.
+   * - W9
+     - The plan gave the slow clock-to-trim latency as 0.613 ns and 0.57 ns, and a ``cmp`` miss that
+       does not follow from its own path delays.
+     - minor
+     - Fixed: the plan gives the routed figures once, from the flow's report.
+     - ``flow`` figures.
