@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps test pytest sim signoff stimulus mismatch budget crossed clean
+.PHONY: all deps test pytest sim signoff stimulus mismatch budget crossed model-runs sweep calyield plots clean
 
 all: cosim
 
@@ -46,6 +46,24 @@ budget: deps cosim layout
 CROSSED_CORNERS := slow_cold_high,slow_hot_low,fast_hot_low,fast_cold_high,slow_fast_passives,fast_slow_passives
 crossed: deps cosim layout
 	signoff sim benches/crossed.toml detector detstart clocknull clockchain trimbits coretap tasgain --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed
+
+# Run the model testbench at each corner into build/model, for the records below
+MODEL_RUNS := $(addprefix build/model/spec/model/,typical slow fast)
+model-runs: deps cosim layout
+	signoff sim signoff/hoimux.toml model --corner typical,slow,fast -j 3 --out build/model
+
+# Run the model over every bin of the 128-point record at each corner and record it in doc/sweep.rst
+sweep: model-runs
+	$(PYTHON) benches/sweep.py -j $(JOBS) $(MODEL_RUNS)
+
+# Run the calibration through the model over 1000 clock and detector offsets at each corner
+calyield: model-runs
+	signoff sim signoff/hoimux.toml detector --corner typical,slow,fast --samples 30 -j $(JOBS) --out build/calyield/detector
+	$(PYTHON) benches/calyield.py --model build/model/spec/model --detector build/calyield/detector/spec/detector
+
+# Draw the datasheet's plots from the sweep and the model runs
+plots: deps
+	$(PYTHON) benches/plots.py build/sweep/sweep.csv $(MODEL_RUNS)
 
 # Run every sign-off configuration
 signoff: deps cosim

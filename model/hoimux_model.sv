@@ -232,17 +232,41 @@ module hoimux_tas (
     end
 endmodule
 
-// Whole multiplexer
-module hoimux_model;
-    localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
-
-    // Bench timing, as in the whole-circuit testbenches
+// Step and calibration clocks of the benches
+// cal_clk rises at 0.4 ns plus half its 50 ps edge and every 1.6 ns after, as in the whole-circuit
+// testbenches; while enable is low its pulses are left out.
+module hoimux_bench_clocks (
+    input  logic enable,
+    output logic tick,
+    output logic cal_clk
+);
     localparam real CAL_PHASE_PS = 400.0;
     localparam real CAL_EDGE_PS = 50.0;
     localparam real CAL_PERIOD_PS = 1600.0;
 
-    logic tick = 1'b0;
-    logic cal_clk = 1'b0;
+    initial begin
+        tick = 1'b0;
+        cal_clk = 1'b0;
+    end
+
+    always #(`HOIMUX_STEP_PS / 2.0) tick = ~tick;
+
+    initial begin
+        #(CAL_PHASE_PS + CAL_EDGE_PS / 2.0);
+        forever begin
+            cal_clk = enable;
+            #(CAL_PERIOD_PS / 2.0) cal_clk = 1'b0;
+            #(CAL_PERIOD_PS / 2.0);
+        end
+    end
+endmodule
+
+// Whole multiplexer
+module hoimux_model;
+    localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
+
+    logic tick;
+    logic cal_clk;
     logic rst_n = 1'b0;
 
     real data1_v;
@@ -278,6 +302,8 @@ module hoimux_model;
     string stimulus_file;
     string wave_file;
     int    wave;
+
+    hoimux_bench_clocks clocks (.enable(1'b1), .tick(tick), .cal_clk(cal_clk));
 
     hoimux_tas tas1 (.tick(tick), .source_v(2.0 * data1_v), .current_a());
     hoimux_tas tas2 (.tick(tick), .source_v(2.0 * data2_v), .current_a());
@@ -380,19 +406,6 @@ module hoimux_model;
         $fclose(wave);
         $display("model: trim code %0d, done %b at %0.2f ns", trim, done, $realtime / 1e3);
         $finish;
-    end
-
-    // Step the continuous parts
-    always #(`HOIMUX_STEP_PS / 2.0) tick = ~tick;
-
-    // Run the calibration clock, rising at 0.4 ns plus half an edge
-    initial begin
-        #(CAL_PHASE_PS + CAL_EDGE_PS / 2.0);
-        forever begin
-            cal_clk = 1'b1;
-            #(CAL_PERIOD_PS / 2.0) cal_clk = 1'b0;
-            #(CAL_PERIOD_PS / 2.0);
-        end
     end
 
     // Feed the DACs

@@ -4,9 +4,7 @@
 
 module tb_logic;
 
-    // Calibration clock as in the whole-circuit testbenches
-    localparam real CAL_PHASE_PS = 400.0;
-    localparam real CAL_EDGE_PS = 50.0;
+    // Calibration clock period, as in hoimux_bench_clocks
     localparam real CAL_PERIOD_PS = 1600.0;
 
     localparam logic [5:0] RESET_CODE = 6'b100000;
@@ -17,8 +15,8 @@ module tb_logic;
     localparam int PARAMETER_COUNT = 18;
     localparam real TIME_LIMIT_PS = 0.6e6;
 
-    logic tick = 1'b0;
-    logic cal_clk = 1'b0;
+    logic tick;
+    logic cal_clk;
     logic clock_enable = 1'b1;
     logic rst_n = 1'bx;
     real clk_diff;
@@ -55,16 +53,7 @@ module tb_logic;
     real trip_pct;
 
     // Step the continuous parts and run the calibration clock
-    always #(`HOIMUX_STEP_PS / 2.0) tick = ~tick;
-
-    initial begin
-        #(CAL_PHASE_PS + CAL_EDGE_PS / 2.0);
-        forever begin
-            cal_clk = clock_enable;
-            #(CAL_PERIOD_PS / 2.0) cal_clk = 1'b0;
-            #(CAL_PERIOD_PS / 2.0);
-        end
-    end
+    hoimux_bench_clocks clocks (.enable(clock_enable), .tick(tick), .cal_clk(cal_clk));
 
     initial begin
         #(TIME_LIMIT_PS);
