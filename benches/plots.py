@@ -34,7 +34,8 @@ def read_sweep(path):
 
 
 def series(rows, corner, offset, column):
-    chosen = [row for row in rows if row["corner"] == corner and int(row["offset_mv"]) == offset and row[column] != "nan"]
+    chosen = [row for row in rows if row["corner"] == corner and int(row["offset_mv"]) == offset
+              and math.isfinite(float(row[column]))]
     chosen.sort(key=lambda row: float(row["frequency_ghz"]))
     return [float(row["frequency_ghz"]) for row in chosen], [float(row[column]) for row in chosen]
 
@@ -53,7 +54,7 @@ def plot_against_frequency(rows, corners, column, limit, label, title, name):
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / name, dpi=100)
+    figure.savefig(OUT / name, dpi=80)
 
 
 def read_parameters(folder):
@@ -83,7 +84,7 @@ def plot_duty(folders):
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "duty_vs_code.png", dpi=100)
+    figure.savefig(OUT / "duty_vs_code.png", dpi=80)
 
 
 def plot_eye(folder):
@@ -99,7 +100,7 @@ def plot_eye(folder):
                                              phases=np.arange(25) * 1e-12, shifts=range(symbols.size))
     figure, axes = plt.subplots(figsize=SIZE)
     span = 2 * spectrum.SLOT
-    for index in range(symbols.size - 2):
+    for index in range(min(symbols.size - 2, 96)):
         begin = first + index * spectrum.SLOT + phase - spectrum.SLOT / 2
         inside = (wave.time >= begin) & (wave.time <= begin + span)
         axes.plot((wave.time[inside] - begin) * 1e12, 1e3 * polarity * wave["v(out)"][inside], color="tab:blue",
@@ -107,10 +108,10 @@ def plot_eye(folder):
     axes.axvline(spectrum.SLOT / 2 * 1e12, color="grey", linewidth=0.8)
     axes.set_xlabel("Time (ps)")
     axes.set_ylabel("Output (mV differential)")
-    axes.set_title(f"40 GBd PAM-4, model, {folder.name}: {count} of 3 eyes open, smallest {1e3 * heights.min():.0f} mV")
+    axes.set_title(f"PAM-4 at 40 GBd, model, {folder.name}: {count} of 3 open, smallest {1e3 * heights.min():.0f} mV", fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "pam4_eye.png", dpi=100)
+    figure.savefig(OUT / "pam4_eye.png", dpi=80)
 
 
 def main():

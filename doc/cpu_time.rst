@@ -60,11 +60,26 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
      - about 2 min
      - 2 min
      - 4 min
+   * - ``model``, block runs and three model runs
+     - 3 + 1 for its planted fault
+     - about 3.3 min
+     - 13 min
+     - 24 min
+   * - ``logic``
+     - 1 + 2 for its planted faults
+     - about 1.2 min
+     - 4 min
+     - 7 min
+   * - ``flow``, two threads
+     - 1
+     - about 3.2 min of CPU
+     - 3 min
+     - 6 min
    * - sum
      -
      -
-     - about 144 min
-     - about 258 min
+     - about 164 min
+     - about 295 min
 
 The figures of the table come from runs beside other simulations (four to fifteen at a time on
 eight cores), and the ``detstart`` figure is scaled from a run of the longer testbench that it

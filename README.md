@@ -18,47 +18,92 @@ clock's duty cycle is 50%.
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/` (npn13G2, SG13G2 MOS and SG13G2
-passives), the calibration logic is SystemVerilog in `rtl/`, and the measurements are a small Python
-package in `python/hoimux/`. The design is described in `doc/architecture.rst`, and the review of that
-plan in `doc/design_review.rst`.
+passives), the calibration logic is SystemVerilog in `rtl/`, the real-number model is SystemVerilog in
+`model/`, and the measurements are a small Python package in `python/hoimux/`. The design is
+described in `doc/architecture.rst`, the review of that plan in `doc/design_review.rst`, and its use in
+`doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/hoimux.toml` of this design, with the bench
-named in the last column. The core (quad, cascodes, final followers and clock taps) is drawn and
-simulated from its extraction, and every other block from its schematic. "Untrimmed" is the same run
-before the reset release, with the trim DAC at its reset code. Where a row holds at several corners
-or clock offsets, the worst value is given.
+Every figure below comes from one `signoff run signoff/hoimux.toml` in the work tree on 2026-12-20,
+with the testbench named in the last column. The core (quad, cascodes, final followers and clock
+taps) is drawn and simulated from its extraction, and every other block from its schematic. Model
+figures come from the real-number model with the parameters of that corner's block runs. "Untrimmed"
+is the same run before the reset release, with the trim DAC at its reset code. Where a row holds at
+several corners or clock offsets, the worst value is given.
 
-| Figure | Specification's limit | Corner | After calibration | Untrimmed | Bench |
-|---|---|---|---|---|---|
-| ENOB at 937.5 MHz, extracted core | at least 6.0 bit | typical / slow / fast | 7.90 / 8.01 / 7.67 bit | 6.94 / 6.72 / 6.94 bit | `whole` |
-| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, -15 mV | 41.8 dB | 20.9 dB (slow, +15 mV) | `image` |
-| Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: slow, -15 mV | 0.192% | 1.77% (slow, +15 mV) | `image` |
-| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.197 / 0.168 / 0.263% | | `detector` |
-| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.455%, met | | `image`, `detector` |
-| Residual plus the root sum of squares of the detector offset and the null difference over mismatch (project goal) | at most 0.6% | worst of each | 0.536%, met | | `image`, `detector`, `clocknull` |
-| Calibration settled after reset release | at most 20 ns | worst: fast, 0 mV | 15.0 ns | | `image` |
-| Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 478 mVppd | | `whole` |
-| Power from every supply, output terminations included | at most 480 mW | typical | 376 mW | | `whole` |
-| Model ENOB against the transistors at 937.5 MHz | within 0.4 bit | each | not built yet | | |
+The whole-circuit testbenches delay the cosimulated logic to the routed logic's clock-to-trim latency
+of each corner (0.615, 0.400 and 0.275 ns at the slow, typical and fast corners), not to the plan's
+0.15 ns, which the routed logic cannot meet (see "Not met" below).
 
-The same run prints the design review's figures. The clock-to-trim latency is 0.143 ns (the logic is
-delayed to the budgeted 0.15 ns). The final followers' current never falls below 0.10 of its mean by
-the conservative estimate from their VBE dip. The worst junctions are 1.57 V conducting VCE, 1.71 V
-off VCE, 1.33 V VCE with a high-impedance base and 0.34 V base-collector forward bias, all within the
-plan's limits. The drawn core passes `signoff run signoff/core.toml` with no DRC error, an LVS match,
-a phase skew of -2.3 fs between the two selector clocks at the quad bases against 25 fs, and its
-planted tap-length fault caught.
+| Row of the specification | Limit | Corner | After calibration | Untrimmed | Source | Testbench |
+|---|---|---|---|---|---|---|
+| ENOB at 937.5 MHz | at least 6.0 bit | typical / slow / fast | 7.90 / 8.00 / 7.67 bit | 6.94 / 6.72 / 6.94 bit | extracted core | `whole` |
+| ENOB at 937.5 MHz, typical corner alone | at least 6.0 bit | typical | 7.90 bit | 6.94 bit | extracted core | `whole` |
+| ENOB at 937.5 MHz, per corner | at least 6.0 bit | slow / fast | 8.00 / 7.67 bit | | extracted core | `whole` |
+| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, +15 mV | 35.8 dB | 20.9 dB (slow, +15 mV) | extracted core | `image` |
+| Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: slow, +15 mV | 0.359% | 1.77% (slow, +15 mV) | extracted core | `image` |
+| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.197 / 0.168 / 0.263% | | schematic | `detector` |
+| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.622%, not met | | | `image`, `detector` |
+| Calibration settled after reset release | at most 20 ns | worst: fast, 0 mV | 15.2 ns | | extracted core | `image` |
+| Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 478 mVppd | | extracted core | `whole` |
+| Power from every supply, output terminations included | at most 480 mW | typical | 376 mW | | extracted core | `whole` |
+| Model ENOB at 937.5 MHz (stretch rows, for the comparison) | at least 6.0 bit | typical / slow / fast | 7.93 / 8.16 / 7.59 bit | 7.91 / 8.15 / 7.55 bit | model | `model` |
+| Model ENOB against the transistors (locked goals) | within 0.4 bit | typical / slow / fast | 0.03 / 0.15 / 0.08 bit, met | | model and extracted core | `model`, `whole` |
+| Model ENOB at 18.4375 GHz (stretch) | at least 4.5 bit | worst: slow | 5.83 bit | 3.95 bit | model | `model` |
+| Open 40 GBd PAM-4 eyes in the model (stretch) | 3 of 3 | every corner | 3, smallest 27 mV (slow) | | model | `model` |
+| Failures of the self-checking logic testbench | none | once | 0 | | model and RTL | `logic` |
+| Outputs unknown after reset in Icarus | none | once | 0 | | RTL | `logic` |
+| Routing and design-rule violations of the routed logic | none | once | 0 | | routed block | `flow` |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | slow | -0.579 ns, not met | | routed block | `flow` |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | fast | +0.136 ns | | routed block | `flow` |
 
-The rows that the run misses are listed, with their figures, in `signoff/pending`, which CI prints:
-the null difference over mismatch (0.222% at the fast corner against the project's 0.15%, six
-design attempts recorded) and the parts of the specification not built yet (the model, the logic
-bench and the flow). `doc/mismatch.rst` records 20 whole-circuit mismatch samples at each of +15 and
--15 mV (extracted core, typical): one sample of 40 is under 34 dB after calibration (33.1 dB), and
-the image at its mean plus 3 sigma is 32.0 and 32.1 dB, short of the 34 dB design target, because
-the error that the detector cannot see dominates. `doc/crossed_corners.rst` records each block's
-shortest testbenches at six crossed corners of the specification's ranges.
+The project's own rows hold the plan's limits:
+
+| Project row | Limit | Worst | Source | Testbench |
+|---|---|---|---|---|
+| Junctions: conducting VCE, any VCE, VCE with a high-impedance base, base-collector forward bias | 1.8, 2.0, 1.4, 0.4 V | 1.57, 1.71, 1.33, 0.34 V | extracted core | `whole` |
+| StrongARM input gates below `vdd` with `iref` absent | at least 0 V | 0.043 V (fast) | schematic | `detstart` |
+| Trim reach from the reset code, up and down | at least 3% | 3.31 and 3.42% (fast) | extracted core | `clockchain` |
+| Detector null against crossing null, +15 and -15 mV | within 0.05% | 0.0064 and 0.0066% | extracted core | `clockchain` |
+| The same over 30 mismatch samples, 3 sigma | within 0.15% | 0.215 and 0.222% (fast), not met | extracted core | `clocknull` |
+| Crossing-null code over 30 mismatch samples, 3 sigma | 0 to 63 | 1.9 to 61.5 (fast) | extracted core | `clocknull` |
+| Trim DAC bit weight error | within 0.5 LSB | 0.056 LSB | schematic | `trimbits` |
+| Residual plus root sum of squares of detector offset and null difference (goal) | at most 0.6% | 0.703%, not met | | `image`, `detector`, `clocknull` |
+| Model swing at the slow corner | at least 400 mVppd | 484 mVppd | model | `model` |
+| Routed clock-to-trim latency against the testbenches' values, slow / typical / fast | 0.615 / 0.400 / 0.275 ns | 0.613 / 0.397 / 0.271 ns | routed block | `flow` |
+
+The same run prints the design review's figures. The whole-circuit testbenches print a clock-to-trim
+latency of 0.617, 0.401 and 0.275 ns at the slow, typical and fast corners. The final followers'
+current never falls below 0.10 of its mean by the conservative estimate from their VBE dip. The drawn
+core passes `signoff run signoff/core.toml` with no DRC error, an LVS match, a phase skew of -2.3 fs
+between the two selector clocks at the quad bases against 25 fs, and its planted tap-length fault
+caught. Four planted faults are caught in `signoff/hoimux.toml`: a trim bit of the wrong weight
+(`trimbits`), TAS degeneration drawn twice as long (the model's swing falls to 273 mVppd at the slow
+corner), and the comparator sense inverted and one more register on `cmp` in the logic (`logic`).
+
+### Not met
+
+Every row that the run misses is listed, with its figure, in `signoff/pending`, which CI prints.
+
+- The calibration logic cannot make one decision in each 1.6 ns cycle of `cal_clk` with the kit's
+  cells: the routed block's worst setup slack is -0.579 ns at the slow Liberty corner and -0.121 ns at
+  the fast one, against the constraints of design-review case S1 (six attempts, note on the
+  calibration logic's timing). With the routed latency in the whole-circuit testbenches the worst
+  trimmed residual grows from 0.19% to 0.36%, so the locked goal (residual plus detector offset) reads
+  0.622% against 0.6% and the project's goal 0.703%. A change of the calibration timing is the next
+  step.
+- The null difference over mismatch (0.222% at the fast corner against the project's 0.15%, six
+  design attempts recorded).
+- `doc/mismatch.rst` records 20 whole-circuit mismatch samples at each of +15 and -15 mV (extracted
+  core, typical, with the plan's 0.15 ns latency): one sample of 40 is under 34 dB after calibration
+  (33.1 dB), and the image at its mean plus 3 sigma is 32.0 and 32.1 dB, short of the 34 dB design
+  target, because the error that the detector cannot see dominates.
+- CI takes more CPU time than the slower CI machine allows (`doc/cpu_time.rst`).
+
+`doc/crossed_corners.rst` records each block's shortest testbenches at six crossed corners of the
+specification's ranges. `doc/sweep.rst` and `doc/calyield.rst` record the model over every bin of the
+record and over 1000 clock and detector offsets at each corner.
 
 ## Sign-off
 
@@ -69,9 +114,9 @@ benches in `benches/` at the corners and mismatch samples that the locked limits
 
 ## Using it
 
-You need the tools of this machine (ngspice 45, Verilator, Icarus Verilog, Magic, KLayout, `signoff`)
-and Python 3 with numpy and scipy, which the make targets install. Two commands do all the set-up on a
-fresh machine:
+You need the tools of this machine (ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the
+stock flow under `$FLOW_HOME`, Magic, KLayout, `signoff`) and Python 3 with numpy, scipy and
+matplotlib, which the make targets install. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
@@ -80,13 +125,18 @@ fresh machine:
 
 `make pytest` and `make rtl-test` run the two test suites alone, and `make layout` draws the core into
 `build/layout/core.gds`. While you design, run one bench at one corner with `signoff sim
-signoff/hoimux.toml BENCH --corner typical`. Three longer records are make targets and are not run in CI:
+signoff/hoimux.toml BENCH --corner typical`; `python3 benches/logic.py` and `bash flow/flow.sh` run
+the logic testbench and the flow alone. The longer records are make targets and are not run in CI:
 
 | Command | What it does |
 |---|---|
 | `make mismatch` | runs `image` over 20 fixed-seed mismatch samples of the whole circuit at each of +15 and -15 mV (typical) and writes `doc/mismatch.rst` |
 | `make budget` | runs the design bench `budget` over 30 samples and splits each sample's image into the part that its duty error explains and the rest |
 | `make crossed` | runs each block's shortest testbenches once at six crossed corners of the specification's ranges (`benches/crossed.toml`), recorded in `doc/crossed_corners.rst` |
+| `make model-runs` | runs the `model` testbench at the three corners into `build/model` |
+| `make sweep` | runs the model over every bin of the 128-point record at +15 and -15 mV at each corner and writes `doc/sweep.rst` |
+| `make calyield` | runs the calibration through the model over 1000 clock and detector offsets at each corner and writes `doc/calyield.rst` |
+| `make plots` | draws the datasheet's plots into `doc/` from the sweep and the model runs |
 
 ## Layout of the repository
 
@@ -95,9 +145,11 @@ signoff/hoimux.toml BENCH --corner typical`. Three longer records are make targe
 | `spice/` | one subcircuit a file: `tas`, `core`, `clkbuf`, `trimdac`, `detector`, `bias` and the top `hoimux` |
 | `layout/` | the Magic script that draws the core, its make rules and the script that draws `doc/core_layout.png` |
 | `rtl/` | the calibration search `hoimux_cal`, its `d_cosim` wrapper and its Icarus testbench |
-| `benches/` | ngspice decks, the post script that measures their waveforms, the generators of the DAC stimuli and of the junction printout, and `design.toml` with the design benches that no row judges |
-| `python/hoimux/` | slot-averaged spectra, duty cycle, settling, logic timing and junction extremes |
-| `tests/` | tests of the measurements on synthetic waveforms whose answers are known |
+| `model/` | the real-number model `hoimux_model.sv`, the logic testbench around it and the calibration-yield testbench |
+| `flow/` | the OpenROAD configuration, constraints and script of the calibration logic |
+| `benches/` | ngspice decks, the post script that measures their waveforms, the model testbench with its block decks in `benches/model/`, the logic runner, the sweep, calibration-yield and plot scripts, the generators of the DAC stimuli and of the junction printout, and `design.toml` with the design benches that no row judges |
+| `python/hoimux/` | slot-averaged spectra, duty cycle, settling, logic timing, PAM-4 eyes and junction extremes |
+| `tests/` | tests of the measurements on synthetic waveforms whose answers are known, and in `tests/cases/` the logic testbench's parameter set |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `tests/faults/` | the planted faults, each a patch that the sign-off applies to a copy |
-| `doc/` | the architecture, the design review, the CPU times and a note for each design failure |
+| `doc/` | the datasheet and its plots, the architecture, the design review, the records, the CPU times and a note for each design failure |
