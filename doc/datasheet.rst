@@ -324,8 +324,9 @@ Known limits
   corner and -0.121 ns at the fast one, and its clock-to-trim latency is 0.613 ns (slow) and 0.271 ns
   (fast) against the 0.15 ns that the plan assumed. With these latencies the worst trimmed residual
   is 0.36% (slow, +15 mV) instead of 0.19%, so the residual plus the detector's 3-sigma offset reads
-  0.622% against 0.6%. The model ends more than 1% of duty off at clock offsets near 7 mV at the
-  slow corner (``doc/calyield.rst``). The whole-circuit runs apply the routed latency but capture
+  0.622% against 0.6%. Over 1000 clock and detector offsets at each corner the model ends more
+  than 0.6% of duty off in 685 trials at the slow corner (worst 1.95%) and in 11 at the typical
+  corner (worst 0.69%), and in none at the fast corner (``make calyield``). The whole-circuit runs apply the routed latency but capture
   ``cmp`` with no setup time, so they do not show the ``cmp`` path's miss of 0.372 ns at the slow
   corner.
 - Mismatch after the trim point moves the detector's null against the crossing null by 0.215% and

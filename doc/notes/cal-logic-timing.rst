@@ -125,7 +125,10 @@ step no longer recovers it. With the latencies that the testbenches apply, the m
 0.45% (slow) and 0.13% (fast) of duty off at +/-15 mV. At the slow corner's latency the search ends
 more than 1% of duty off at clock offsets near 7 mV, which the specification's rows at -15, 0 and
 +15 mV do not sample.
-``make calyield`` records the calibration over 1000 offsets at each corner with these latencies.
+``make calyield`` runs the calibration over 1000 clock and detector offsets at each corner with these
+latencies: at the slow corner 685 of 1000 trials end more than 0.6% of duty off (worst 1.95%), at the
+typical corner 11 (worst 0.69%), and at the fast corner none (worst 0.39%). Every trial settles
+within 15.2 ns.
 
 Status and next step
 --------------------

@@ -91,8 +91,9 @@ Every row that the run misses is listed, with its figure, in `signoff/pending`, 
   the fast one, against the constraints of design-review case S1 (six attempts, note on the
   calibration logic's timing). With the routed latency in the whole-circuit testbenches the worst
   trimmed residual grows from 0.19% to 0.36%, so the locked goal (residual plus detector offset) reads
-  0.622% against 0.6% and the project's goal 0.703%. A change of the calibration timing is the next
-  step.
+  0.622% against 0.6% and the project's goal 0.703%. Through the model, 685 of 1000 clock and
+  detector offsets at the slow corner end more than 0.6% of duty off (`doc/calyield.rst`). A change
+  of the calibration timing is the next step.
 - The null difference over mismatch (0.222% at the fast corner against the project's 0.15%, six
   design attempts recorded).
 - `doc/mismatch.rst` records 20 whole-circuit mismatch samples at each of +15 and -15 mV (extracted
