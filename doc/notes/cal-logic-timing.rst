@@ -143,3 +143,12 @@ timing, reviewed like any change of the plan. The options worked through so far:
 - A comparator that hands the logic a dual-rail decision, with the code register loaded by the
   decision itself rather than by the clock, removes the wait for the rising edge, but needs a
   self-timed capture that the flow and the cosimulation must both cover.
+- Candidate codes registered ahead and selected at the trim drivers by the comparator's latched
+  output, as the design review proposes (W1), leave only the comparator and the path from ``cmp``
+  through the select to the pins in the loop. The registers then load on the falling edge, when the
+  comparator fires and before its decision changes, and need the four codes two decisions ahead so
+  that ``cmp`` only selects. At the slow Liberty corner the path from ``cmp`` to the pins is about
+  0.6 ns (input buffer, select and output), so the filter would get about 0.4 ns after a 0.6 ns
+  decision, against 0.65 ns planned, and the candidate registers change the select's inputs while
+  ``cmp`` still holds the previous decision, which shows as a short wrong code at the trim DAC. This
+  estimate comes from the Liberty delays quoted above, not from a routed block.
