@@ -246,7 +246,10 @@ The ``model`` testbench (``benches/model.py``) takes every parameter from block 
 corner, through the same netlists as the sign-off (drawn core extracted): the TAS's transfer and
 bandwidth, the signal path through the quad into the lines with the clock held, the selector clock
 over trim codes and clock offsets, the trim DAC's bit weights, and the detector's filter, offset and
-decision time. It writes them to ``parameters.txt`` in its run folder and runs the model there.
+decision time. It writes them to ``parameters.txt`` in its run folder and runs the model there. The
+``logic`` testbench takes the calibration loop's parameters from ``tests/cases/logic_parameters.txt``,
+the slow corner's values of the ``model`` testbench of 2026-12-20 rounded to four digits, with the
+plan's 0.15 ns clock-to-trim latency, so that it judges the search itself.
 
 .. list-table:: Model against the transistors, +15 mV clock offset
    :header-rows: 1
