@@ -175,7 +175,6 @@ def signal_path(folder):
     path_ac = [table(folder / "output" / f"output_ac{k}.txt", 3) for k in (1, 2)]
 
     tas1 = odd_fit(tas_dc[:, 0], tas_dc[:, 1])
-    tas2 = odd_fit(tas_dc[:, 0], tas_dc[:, 2])
     path1 = odd_fit(path_dc[0][:, 0], path_dc[0][:, 1])
     path2 = odd_fit(path_dc[1][:, 0], path_dc[1][:, 1])
 
@@ -195,7 +194,7 @@ def signal_path(folder):
         "tas_tau_s": single_pole(hz, tas_response, SIGNAL_BAND),
         "transimpedance_ohm": transimpedance,
         "output_tau_s": single_pole(hz, output_response, SIGNAL_BAND),
-    }, {"tas2_own_transconductance_s": tas2[0]}
+    }
 
 
 def circular_mean(values, period):
@@ -419,14 +418,13 @@ def main():
         logs = {name: simulate(name, deck, folder, header, netlist) for name, deck in BLOCK_DECKS}
 
         # Fit the block parameters
-        parameters, extra = signal_path(folder)
-        clock_parameters, clock_extra = clock(folder, logs["trimbits"])
+        parameters = signal_path(folder)
+        clock_parameters, extra = clock(folder, logs["trimbits"])
         parameters.update(clock_parameters)
         detector_parameters, detector_extra = detector(folder, logs["detector"], vdd_cmos)
         parameters.update(detector_parameters)
         parameters["clock_to_trim_s"] = clock_to_trim(vdd_cmos)
         parameters["temperature_c"] = temperature
-        extra.update(clock_extra)
         extra.update(detector_extra)
         (folder / "parameters.txt").write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
 
