@@ -354,18 +354,23 @@ def run_model(binary, folder, name, samples, offset):
     return wave
 
 
-def record(wave, window, tone_bin):
-    rising, _ = duty.crossings(wave.time, wave["v(clk)"])
+def first_slot(rising, window):
+    """First edge of the slot grid locked to the clock's rising crossings inside a record."""
     start, stop = window
     origin = spectrum.grid_origin(rising[(rising >= start) & (rising <= stop)])
-    return spectrum.best_delay(wave.time, wave["v(out)"], origin, start, tone_bin), origin
+    return origin + np.ceil((start - origin) / spectrum.SLOT) * spectrum.SLOT
+
+
+def record(wave, window, tone_bin, rising):
+    """Slot samples of one record at the best output delay: (delay, sinad_db, samples)."""
+    return spectrum.best_delay(wave.time, wave["v(out)"], first_slot(rising, window), window[0], tone_bin)
 
 
 def measure_tone(wave, tone_bin, suffix):
     figures = {}
     rising, falling = duty.crossings(wave.time, wave["v(clk)"])
     for label, window in (("_uncal", UNTRIMMED), ("", TRIMMED)):
-        (delay, sinad, samples), _ = record(wave, window, tone_bin)
+        _, sinad, samples = record(wave, window, tone_bin, rising)
         figures[f"enob_{suffix}{label}"] = spectrum.enob(sinad)
         figures[f"swing_{suffix}{label}_mvppd"] = 2e3 * spectrum.amplitude(samples, tone_bin)
         figures[f"duty_{suffix}{label}_signed_pct"] = duty.duty_pct(rising, falling, *window) - 50.0
@@ -377,8 +382,9 @@ def measure_tone(wave, tone_bin, suffix):
 def measure_image(wave):
     """Image at 5.3125 GHz below the 14.6875 GHz tone, before and after the calibration."""
     figures = {}
+    rising, _ = duty.crossings(wave.time, wave["v(clk)"])
     for label, window in (("_uncal", UNTRIMMED), ("", TRIMMED)):
-        (_, _, samples), _ = record(wave, window, IMAGE_TONE_BIN)
+        _, _, samples = record(wave, window, IMAGE_TONE_BIN, rising)
         figures[f"image_rejection{label}_db"] = spectrum.rejection_db(samples, IMAGE_TONE_BIN, IMAGE_BIN)
     figures["trim_code_14g"] = int(round(np.interp(TRIMMED[1], wave.time, wave["trim"])))
     return figures
@@ -391,14 +397,20 @@ def pam4_levels():
     return symbols, stimulus.FULL_SCALE * ((np.round((ideal + 1) / 2 * (levels - 1)) / (levels - 1)) * 2 - 1)
 
 
-def measure_eye(wave, symbols, polarity):
-    """Eyes of the output, turned by the path's polarity so that symbol 3 is the highest level."""
+def best_eye(wave, symbols, polarity):
+    """Eyes of the trimmed record, turned by the path's polarity so that symbol 3 is the highest level.
+
+    Returns (open count, phase, first slot edge, heights).
+    """
     rising, _ = duty.crossings(wave.time, wave["v(clk)"])
-    start, stop = TRIMMED
-    origin = spectrum.grid_origin(rising[(rising >= start) & (rising <= stop)])
-    first = origin + np.ceil((start - origin) / spectrum.SLOT) * spectrum.SLOT
-    count, phase, shift, heights = eye.best_eyes(wave.time, polarity * wave["v(out)"], symbols, first, spectrum.SLOT,
-                                                 phases=np.arange(25) * 1e-12, shifts=range(symbols.size))
+    first = first_slot(rising, TRIMMED)
+    count, phase, _, heights = eye.best_eyes(wave.time, polarity * wave["v(out)"], symbols, first, spectrum.SLOT,
+                                             phases=np.arange(25) * 1e-12, shifts=range(symbols.size))
+    return count, phase, first, heights
+
+
+def measure_eye(wave, symbols, polarity):
+    count, phase, _, heights = best_eye(wave, symbols, polarity)
     return {"pam4_eyes_open": count, "pam4_eye_min_mv": 1e3 * heights.min(), "pam4_phase_ps": phase * 1e12}
 
 

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import model  # noqa: E402
-from hoimux import duty, eye, spectrum  # noqa: E402
+from hoimux import spectrum  # noqa: E402
 from hoimux.waveform import load  # noqa: E402
 
 OUT = ROOT / "doc"
@@ -91,13 +91,8 @@ def plot_eye(folder):
     wave = load(folder / "pam4.txt", required=["v(out)", "v(clk)"])
     values = read_parameters(folder)
     polarity = math.copysign(1.0, values["transimpedance_ohm"])
-    rising, _ = duty.crossings(wave.time, wave["v(clk)"])
-    start, stop = model.TRIMMED
-    origin = spectrum.grid_origin(rising[(rising >= start) & (rising <= stop)])
-    first = origin + np.ceil((start - origin) / spectrum.SLOT) * spectrum.SLOT
     symbols, _ = model.pam4_levels()
-    count, phase, _, heights = eye.best_eyes(wave.time, polarity * wave["v(out)"], symbols, first, spectrum.SLOT,
-                                             phases=np.arange(25) * 1e-12, shifts=range(symbols.size))
+    count, phase, first, heights = model.best_eye(wave, symbols, polarity)
     figure, axes = plt.subplots(figsize=SIZE)
     span = 2 * spectrum.SLOT
     for index in range(min(symbols.size - 2, 96)):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 import stimulus  # noqa: E402
-from hoimux import spectrum  # noqa: E402
+from hoimux import duty, spectrum  # noqa: E402
 from hoimux.waveform import WaveformError  # noqa: E402
 
 BINS = range(1, 64)
@@ -32,8 +32,9 @@ def run_bin(task):
         row = {"corner": corner, "offset_mv": round(offset * 1e3), "bin": tone_bin,
                "frequency_ghz": tone_bin * SAMPLE_RATE / spectrum.POINTS / 1e9}
         image_bin = spectrum.POINTS // 2 - tone_bin
+        rising, _ = duty.crossings(wave.time, wave["v(clk)"])
         for label, window in (("uncal", model.UNTRIMMED), ("cal", model.TRIMMED)):
-            (_, sinad, samples), _ = model.record(wave, window, tone_bin)
+            _, sinad, samples = model.record(wave, window, tone_bin, rising)
             row[f"enob_{label}"] = spectrum.enob(sinad)
             row[f"image_{label}_db"] = spectrum.rejection_db(samples, tone_bin, image_bin) if image_bin != tone_bin else float("nan")
         row["trim_code"] = int(round(wave["trim"][-1]))
