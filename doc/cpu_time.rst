@@ -84,9 +84,10 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
 The figures of the table come from runs beside other simulations (four to fifteen at a time on
 eight cores), and the ``detstart`` figure is scaled from a run of the longer testbench that it
 replaced, so the sum reads high. ``.ci/run`` in a fresh clone with an empty HOME, with nothing else
-running, took 24 min 8 s of wall time and 152 min of CPU on this machine, eight simulations at a time.
-Before the model, logic and flow testbenches were added it took 18 min 56 s and 135 min of CPU. The
-CPU figure covers every run of CI, so at 1.8 times it is about 274 minutes, over the 200 minutes that
+running, took between 20 min 52 s and 24 min 8 s of wall time and between 131 and 152 min of CPU on
+this machine in two runs, eight simulations at a time. Before the model, logic and flow testbenches
+were added it took 18 min 56 s and 135 min of CPU. The CPU figure covers every run of CI, so at 1.8
+times it is about 236 to 274 minutes, over the 200 minutes that
 CI can spend at the slower speed on two cores. It is listed in ``signoff/pending`` as ``ci-time``.
 
 The whole-circuit runs take most of it. What was done about them is recorded in the note on the
