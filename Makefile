@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps test pytest sim signoff stimulus mismatch budget crossed model-runs sweep calyield plots clean
+.PHONY: all deps test pytest sim signoff stimulus mismatch offsets budget crossed model-runs sweep calyield plots clean
 
 all: cosim
 
@@ -34,6 +34,12 @@ mismatch: deps cosim layout
 	signoff sim signoff/hoimux.toml image --corner typical --samples $(MISMATCH_SAMPLES) --at clock_offset=0.015 -j $(JOBS) --out build/mismatch/plus15
 	signoff sim signoff/hoimux.toml image --corner typical --samples $(MISMATCH_SAMPLES) --at clock_offset=-0.015 -j $(JOBS) --out build/mismatch/minus15
 	$(PYTHON) benches/mismatch.py "$(MISMATCH_NETLIST)" $(MISMATCH_SAMPLES) 15 build/mismatch/plus15 -15 build/mismatch/minus15
+
+# Run the image bench at the slow corner at clock offsets between the rows, into doc/offsets.rst
+offsets: deps cosim layout
+	signoff sim signoff/hoimux.toml image --corner slow --at clock_offset=0.007 --out build/offsets/plus7
+	signoff sim signoff/hoimux.toml image --corner slow --at clock_offset=-0.007 --out build/offsets/minus7
+	$(PYTHON) benches/offsets.py slow "$(MISMATCH_NETLIST)" 7 build/offsets/plus7 -7 build/offsets/minus7
 
 # Run the image and duty at the reset code over mismatch samples, for the mismatch budget
 budget: deps cosim layout

@@ -1,7 +1,5 @@
-* detector  trip point and decision time of the duty-cycle detector
+* detector  trip point of the duty-cycle detector
 .param voff=0
-.param jump=0
-.param tjump=1
 .param tfall=0.15n
 * Clock common mode of the whole circuit, set by the final followers at each corner
 .param cmdrop={vdd < 3.2 ? 1.17 : (vdd > 3.4 ? 1.28 : 1.2)}
@@ -15,12 +13,11 @@ Iref vcc bias 100u
 
 * Clock phases, a 20 GHz sine with a differential offset behind the final follower's impedance
 * The second sine cancels the first with a 100 ps decay, so the amplitude rises smoothly from the
-* operating point and leaves no start-up step in the filter. The offset starts at voff + jump and
-* moves to voff at tjump.
-Vcmp sp1 0 pwl(0 {cm+(voff+jump)/2} {tjump} {cm+(voff+jump)/2} {tjump+20p} {cm+voff/2})
+* operating point and leaves no start-up step in the filter.
+Vcmp sp1 0 {cm+voff/2}
 Vsinp sp2 sp1 sin(0 {amp} 20g 0 0 0)
 Vrampp sp sp2 sin(0 {-amp} 20g 0 1e10 0)
-Vcmn sn1 0 pwl(0 {cm-(voff+jump)/2} {tjump} {cm-(voff+jump)/2} {tjump+20p} {cm-voff/2})
+Vcmn sn1 0 {cm-voff/2}
 Vsinn sn2 sn1 sin(0 {-amp} 20g 0 0 0)
 Vrampn sn sn2 sin(0 {amp} 20g 0 1e10 0)
 Rsp sp clk_selp 10
@@ -36,7 +33,7 @@ XDUT clk_selp clk_seln cal_clk cmp vcc vdd 0 bias detector
 XLN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-.save v(cmp) v(vdd) v(cal_clk) v(xdut.mp) v(xdut.mn)
+.save v(cmp) v(vdd) v(xdut.mp) v(xdut.mn)
 * Shunt every node with 100 Mohm, which helps the operating point of mismatch samples converge.
 .options method=gear reltol=1e-4 rshunt=1e8
 
@@ -83,32 +80,6 @@ if $moved_lo + $moved_hi = 2
   echo "offset_pct = $&offset"
 else
   echo "trip point outside the bracket"
-end
-
-* Decide far below the trip point, then half a trim step (0.05% of duty, 0.628 mV) above it, so
-* that cmp must rise and the outputs must recover from the opposite decision
-let halfstep = 0.4*sin(pi*0.0005)
-let voff = trip + halfstep
-let jump = -0.006 - halfstep
-alterparam voff = $&voff
-alterparam jump = $&jump
-alterparam tfall = 0.05n
-alterparam tjump = 0.35n
-reset
-tran 2p 2.4n 0 2.5p
-let vddval = vecmax(v(vdd))
-let half = vddval/2
-let high = 0.85*vddval
-meas tran tedge when v(cal_clk)=half fall=2
-meas tran before find v(cmp) at=tedge
-
-* First time after the edge that cmp reaches 0.85 vdd, about 0.1 vdd below its high level
-let late = time + 1*((v(cmp) lt high) + (time lt tedge) gt 0)
-let decision = (vecmin(late) - tedge)*1e12
-if (before lt half) & (decision lt 750)
-  echo "decision_ps = $&decision"
-else
-  echo "cmp did not rise within 0.75 ns half a step above the trip point"
 end
 .endc
 .end

@@ -43,7 +43,10 @@ XLP cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u p
 .save v(xdut.o1) v(xdut.o2) v(xdut.r1) v(xdut.r2) v(xdut.qb)
 .save v(xdut.f2p) v(xdut.f2n) v(xdut.tail) v(xdut.temit) v(xdut.cp) v(xdut.cn) v(xdut.vcb)
 .save v(xdut.op) v(xdut.on) v(xdut.fc) v(xdut.ep) v(xdut.en)
-.options method=gear reltol=1e-4 rshunt=1e8
+* Without iref the preamplifier input pair sits saturated with no collector current, and at some clock
+* edges the solver then stalls in it (slow_hot_low, fast_cold_high). A junction gmin of 1e-10 S keeps
+* it converging and moves no figure by more than 0.2 mV.
+.options method=gear reltol=1e-4 rshunt=1e8 gmin=1e-10
 
 .control
 set num_threads=1

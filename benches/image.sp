@@ -1,5 +1,5 @@
 whole circuit at 14.6875 GHz, clock offset set by the rows
-.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=4.8n
+.param clock_offset=0 dac_delay=30p cal_phase=0.4n release=4.2n
 .include benches/stim/dac_14g.inc
 .include benches/circuit.inc
 .option method=trap reltol=1e-3

@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,10 +25,12 @@ BLOCK_DECKS = (
     ("filter", "benches/model/filter.sp"),
     ("trimbits", "benches/trimbits.sp"),
     ("detector", "benches/detector.sp"),
+    ("decision", "benches/decision.sp"),
     ("clock", "benches/model/clock.sp"),
 )
 SPICE_MINUTES = 12
-MODEL_SOURCES = ("model/hoimux_model.sv", "rtl/hoimux_cal.sv")
+MODEL_SOURCES = ("model/hoimux_model.sv", "rtl/hoimux_cal_search.sv")
+DECISION_DECK = "benches/decision.sp"
 
 CLOCK_PERIOD = 50e-12
 FULL_SCALE_EMF = 0.7
@@ -39,7 +42,7 @@ DAC_DELAY = 30e-12
 CLOCK_OFFSET = 0.015
 UNTRIMMED = (4.0e-9, 7.2e-9)
 TRIMMED = (21.8e-9, 25.0e-9)
-RELEASE = 4.825e-9
+RELEASE = 4.225e-9
 
 # Clock windows of the clock deck, start and end: offset 0, +15 mV, -15 mV at code 32, then codes 0 and 63
 CLOCK_WINDOWS = ((0.6e-9, 1.2e-9), (1.2e-9, 1.8e-9), (1.8e-9, 2.4e-9), (2.4e-9, 3.3e-9), (3.3e-9, 4.2e-9))
@@ -56,17 +59,34 @@ class ModelError(RuntimeError):
     """A block run or a model run that can't give a figure."""
 
 
-def clock_to_trim(vdd_cmos):
-    """Clock-to-trim latency of the routed logic at the corner, as the whole-circuit testbenches apply it."""
+# Inputs of the decision deck's three cases, % of duty
+DECISION_INPUTS_PCT = {"large": 1.5, "half_step": 0.05, "near_null": 0.005}
+
+# Routed delays of the calibration logic, clock to trim and cmp to trim, in s
+# The analog fast corner (85 C) takes the typical values, because the kit's fast Liberty corner
+# (-40 C) is faster than the part at 85 C.
+LOGIC_DELAYS = {
+    "slow": (1.15e-9, 0.45e-9),
+    "typical": (0.75e-9, 0.30e-9),
+    "fast": (0.75e-9, 0.30e-9),
+}
+
+
+def logic_delays(vdd_cmos):
+    """Clock-to-trim and cmp-to-trim delays of the routed logic at the corner of this logic supply."""
     if vdd_cmos < 1.17:
-        return 0.615e-9
+        return LOGIC_DELAYS["slow"]
     if vdd_cmos > 1.23:
-        return 0.275e-9
-    return 0.400e-9
+        return LOGIC_DELAYS["fast"]
+    return LOGIC_DELAYS["typical"]
 
 
 def report(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+# Measures that a deck may fail and then judges itself, as its bench's may_fail list says
+MAY_FAIL = {"decision": ("cmp_mid", "cmp_end")}
 
 
 def simulate(name, deck, folder, header, netlist):
@@ -87,6 +107,9 @@ def simulate(name, deck, folder, header, netlist):
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {result.returncode}")
     for line in log.splitlines():
+        failed = re.match(r"error: measure\s+(\w+)\s", line.strip().lower())
+        if failed and failed.group(1) in MAY_FAIL.get(name, ()):
+            continue
         if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
             raise ModelError(f"{name}: {line.strip()}")
     return log
@@ -302,8 +325,37 @@ def comparator_sense(detector_log, threshold):
     return 1.0 if offsets[high].mean() > offsets[~high].mean() else -1.0
 
 
+def decision_deck_missing():
+    """Stop the model where the decision deck is absent; no decision time is ever assumed."""
+    raise ModelError(f"{DECISION_DECK} is missing, and the model takes its decision time from no other source")
+
+
+def decision_time(decision_log):
+    """Decision time at half a trim step, its slope per e-fold of smaller input, and its floor.
+
+    The latch regenerates from its input, so t = t_half + slope * ln(half step / input) for
+    inputs below half a step, and a large input takes the large-input time. The times are cmp at
+    vdd/2 in the later of the two directions, where the logic switches. The slope comes from the
+    earlier direction, which the deck prints for both inputs even where it loses the later
+    direction's near-null decision to the comparator's reset.
+    """
+    times = {case: printed(decision_log, f"decision_{case}_late_mid_ps", "decision") * 1e-12
+             for case in DECISION_INPUTS_PCT}
+    early = {case: printed(decision_log, f"decision_{case}_mid_ps", "decision") * 1e-12
+             for case in ("half_step", "near_null")}
+    if not 0 < times["large"] <= times["half_step"] < times["near_null"] or not early["half_step"] < early["near_null"]:
+        raise ModelError("decision: the decision times do not grow as the input shrinks "
+                         f"({', '.join(f'{case} {1e12 * value:.1f} ps' for case, value in times.items())})")
+    ratio = DECISION_INPUTS_PCT["half_step"] / DECISION_INPUTS_PCT["near_null"]
+    return {
+        "decision_delay_s": times["half_step"],
+        "decision_log_s": (early["near_null"] - early["half_step"]) / math.log(ratio),
+        "decision_large_s": times["large"],
+    }
+
+
 def detector(folder, detector_log, vdd_cmos):
-    """Detector filter and preamplifier poles, gain, offset and decision time."""
+    """Detector filter and preamplifier poles, gain and offset."""
     data = table(folder / "filter" / "filter_ac.txt", 3)
     response = data[:, 1] + 1j * data[:, 2]
     gain, (tau1, tau2, tau3), error = real_poles(data[:, 0], response, FILTER_BAND, 3)
@@ -313,7 +365,6 @@ def detector(folder, detector_log, vdd_cmos):
         "preamp_tau_s": tau3,
         "detector_gain": comparator_sense(detector_log, vdd_cmos / 2) * abs(gain),
         "detector_offset_pct": printed(detector_log, "offset_pct", "detector"),
-        "decision_delay_s": printed(detector_log, "decision_ps", "detector") * 1e-12,
     }, {"filter_fit_error": error}
 
 
@@ -330,7 +381,8 @@ def write_stimulus(path, samples):
 def compile_model(folder):
     binary = folder / "hoimux_model.vvp"
     report("compiling the model")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / source) for source in MODEL_SOURCES]],
+    result = subprocess.run(["iverilog", "-g2012", "-s", "hoimux_model", "-o", str(binary),
+                             *[str(ROOT / source) for source in MODEL_SOURCES]],
                             capture_output=True, text=True)
     if result.returncode != 0 or not binary.is_file():
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")
@@ -427,6 +479,8 @@ def main():
     report(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}")
 
     try:
+        if not (ROOT / DECISION_DECK).is_file():
+            decision_deck_missing()
         logs = {name: simulate(name, deck, folder, header, netlist) for name, deck in BLOCK_DECKS}
 
         # Fit the block parameters
@@ -435,7 +489,8 @@ def main():
         parameters.update(clock_parameters)
         detector_parameters, detector_extra = detector(folder, logs["detector"], vdd_cmos)
         parameters.update(detector_parameters)
-        parameters["clock_to_trim_s"] = clock_to_trim(vdd_cmos)
+        parameters.update(decision_time(logs["decision"]))
+        parameters["clock_to_trim_s"], parameters["cmp_to_trim_s"] = logic_delays(vdd_cmos)
         parameters["temperature_c"] = temperature
         extra.update(detector_extra)
         (folder / "parameters.txt").write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
@@ -480,7 +535,11 @@ def main():
         "filter_fit_error_pct": 100 * extra["filter_fit_error"],
         "detector_gain": parameters["detector_gain"],
         "detector_offset_pct": parameters["detector_offset_pct"],
-        "decision_delay_ps": 1e12 * parameters["decision_delay_s"],
+        "decision_half_step_ps": 1e12 * parameters["decision_delay_s"],
+        "decision_log_ps": 1e12 * parameters["decision_log_s"],
+        "decision_large_ps": 1e12 * parameters["decision_large_s"],
+        "clock_to_trim_ps": 1e12 * parameters["clock_to_trim_s"],
+        "cmp_to_trim_ps": 1e12 * parameters["cmp_to_trim_s"],
     }
     for name, value in {**readable, **figures}.items():
         print(f"{name} = {value:.6g}")

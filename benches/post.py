@@ -14,9 +14,16 @@ from hoimux.waveform import WaveformError, load  # noqa: E402
 
 UNTRIMMED = (4.0e-9, 7.2e-9)
 TRIMMED = (21.8e-9, 25.0e-9)
-RELEASE = 4.8e-9
+RELEASE = 4.2e-9
 TONE_BINS = {"whole": 3, "image": 47}
 IMAGE_BIN = 17
+
+# Take the complex image at one output delay in every run, so that the ratios of two records or
+# runs can be subtracted. The best-SINAD search picks a delay per record and turns the ratio with it.
+# 6 ps lies between the best delays of the two records of the nominal typical image run (4 ps
+# trimmed, 7 ps untrimmed), where the trimmed SINAD is within 0.1 dB of its best and the image
+# changes least with the delay.
+RATIO_DELAY = 6e-12
 SUPPLIES = (("v(vcc)", "i(vvcc)"), ("v(vdd)", "i(vvdd)"))
 
 
@@ -27,6 +34,15 @@ def record(wave, window, tone_bin, rising):
     output = wave["v(outp)"] - wave["v(outn)"]
     delay, sinad, samples = spectrum.best_delay(wave.time, output, origin, start, tone_bin)
     return delay, sinad, samples
+
+
+def locked_ratio(wave, window, tone_bin, rising):
+    """Image over the conjugate tone of one record at the fixed output delay."""
+    start, stop = window
+    origin = spectrum.grid_origin(rising[(rising >= start) & (rising <= stop)])
+    output = wave["v(outp)"] - wave["v(outn)"]
+    samples = spectrum.locked_samples(wave.time, output, origin, start, RATIO_DELAY)
+    return spectrum.image_ratio(samples, tone_bin, IMAGE_BIN)
 
 
 def measure(bench, folder):
@@ -48,19 +64,26 @@ def measure(bench, folder):
         else:
             figures[f"image_rejection{suffix}_db"] = spectrum.rejection_db(samples, tone, IMAGE_BIN)
             figures[f"sinad{suffix}_db"] = sinad
+            ratio = locked_ratio(wave, window, tone, rising)
+            figures[f"image_ratio{suffix}_re_pct"] = 100 * ratio.real
+            figures[f"image_ratio{suffix}_im_pct"] = 100 * ratio.imag
+
+    if bench == "image":
+        figures["image_ratio_delay_ps"] = RATIO_DELAY * 1e12
 
     # Duty residual and settling after reset release
     figures["duty_residual_pct"] = abs(figures["duty_signed_pct"])
     figures["duty_uncal_pct"] = abs(figures["duty_uncal_signed_pct"])
     figures["cal_settle_ns"] = duty.settling_ns(rising, falling, RELEASE, TRIMMED[1], 50.0 + figures["duty_signed_pct"])
 
-    # Read the trim code and the clock-to-trim latency of the logic
+    # Read the trim code and the latest trim edge after a falling edge of cal_clk
     threshold = wave["v(vdd)"][-1] / 2
     bits = [wave[f"v(trim{bit})"] for bit in range(5, -1, -1)]
     figures["trim_code_uncal"] = logic.code_at(wave.time, bits, threshold, UNTRIMMED[1])
     figures["trim_code"] = logic.code_at(wave.time, bits, threshold, TRIMMED[1])
     figures["cal_done"] = int(np.interp(TRIMMED[0], wave.time, wave["v(done)"]) > threshold)
-    figures["clock_to_trim_ns"] = logic.clock_to_output_ns(wave.time, wave["v(cal_clk)"], bits, threshold, RELEASE)
+    figures["clock_to_trim_ns"] = logic.clock_to_output_ns(wave.time, wave["v(cal_clk)"], bits, threshold, RELEASE,
+                                                           falling=True)
 
     # Average supply power over the trimmed record
     if bench == "whole":

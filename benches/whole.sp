@@ -1,5 +1,5 @@
 whole circuit at 937.5 MHz with a +15 mV clock offset
-.param clock_offset=0.015 dac_delay=30p cal_phase=0.4n release=4.8n
+.param clock_offset=0.015 dac_delay=30p cal_phase=0.4n release=4.2n
 .include benches/stim/dac_937m.inc
 .include benches/circuit.inc
 

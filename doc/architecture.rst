@@ -192,52 +192,169 @@ Detector and calibration timing
 The detector's filter leaves 0.13 to 0.59 codes of a 16-code step 0.65 ns after the step, and its
 ripple at the decision is at most 0.06% of duty. Because the level shift ends in a resistive divider
 at 0.40 of the follower output, the comparator inputs stay at least 0.04 V below ``vdd`` also with
-``iref`` absent (``detstart``, every corner). The comparator is an NMOS-input StrongARM. After a
-decision of the other sign, half a trim step brings ``cmp`` to 0.85 ``vdd`` within 0.59 ns of the
-falling edge of ``cal_clk`` at the slow corner in every one of 30 mismatch samples (``detector``). The comparator
-fires on the falling edge of ``cal_clk`` and the logic acts on the rising edge. The plan budgeted the
-clock-to-trim latency at 0.15 ns, which left the filter 0.65 ns to settle. The routed logic takes
-0.613, 0.397 and 0.271 ns at the kit's slow, typical and fast Liberty corners with a 5% derate, and the
-whole-circuit testbenches apply 0.615, 0.400 and 0.275 ns at the slow, typical and fast corners, so
-the filter has 0.19 to 0.53 ns. The search makes seven decisions with
-steps of 16, 8, 4, 2, 2 and 1 and a final rounding decision, which recovers an early error of up to two
-codes. The steps add up to 33 codes each way, so the logic saturates the code at 0 and 63 rather
-than letting it wrap. Two cycles of reset synchronisation, seven decisions and one cycle to raise ``done`` take 10
-cycles, 16.0 ns, against the specification's 20 ns. The comparator's latch and the code register
-together form the synchroniser of ``cmp``. Because 20 GHz is exactly 32 times 625 MHz, the residual
-ripple is sampled at one phase and acts as a fixed offset.
+``iref`` absent (``detstart``, every corner). The comparator is an NMOS-input StrongARM that fires on
+the falling edge of ``cal_clk``, and its output latch holds the decision (``cmp``) until the next one
+is made. Because 20 GHz is exactly 32 times 625 MHz, the residual ripple is sampled at one phase and
+acts as a fixed offset.
 
-One decision a cycle needs the comparator's decision time, the logic from ``cmp`` to the code
-register, the clock-to-trim latency and the filter's settling to fit in the 1.6 ns period. At the
-kit's slow Liberty corner the comparator takes 0.6 ns, the path from ``cmp`` through the select to
-the register about 0.74 ns, and the routed clock-to-trim latency is 0.613 ns, about 1.9 ns before any
-settling. The routed block has a ``cmp`` slack of -0.372 ns and a worst setup slack of -0.579 ns at
-that corner, and at the fast corner its clock-to-trim latency (0.271 ns) still misses the 0.15 ns
-output budget. The search therefore cannot close timing at one decision a cycle with this
-comparator and cell library. Two cycles a decision would leave the filter 1 ns but take 27 ns, over
-the specification's 20 ns. The cosimulated logic of the whole-circuit testbenches applies the
-routed output latency but captures ``cmp`` with no setup time, so those testbenches cannot show
-the missed ``cmp`` budget. The note on the calibration logic's timing gives the figures and the
-options.
+Every register of the calibration logic loads on the falling edge of ``cal_clk``, the comparator's
+own edge. At that edge ``cmp`` still holds the previous decision, so the registers take it as
+settled, and together with the comparator's latch they form the synchroniser of ``cmp``. At the same
+edge the two codes that the new decision can choose, ``up`` and ``down``, are loaded into registers
+that drive the trim pins through one 2:1 select per bit, and ``cmp`` drives the select's control. No
+register and no adder stands between ``cmp`` and ``trim``, so the trim DAC follows each decision one
+select delay after the comparator has decided, and the filter settles for the rest of the 1.6 ns
+period.
+
+The candidates that an edge loads are sums of ``up`` or ``down`` of the edge before (the code for
+either value of the previous decision) and the steps of the next two decisions, eight sums for the
+four pairs of those decisions. The edge only selects two of them, with the registered previous
+decision and ``cmp``, so no adder lies on a path from ``cmp``. A six-bit adder does not fit one
+period at the slow Liberty corner, so each edge copies ``up`` and ``down`` with their steps into one
+of two banks by the edge's parity, and that bank's sums are taken on the edge after next. The adders
+therefore have two periods from register to register. The steps keep every reachable code within 0
+to 63, so no clamp is needed.
+
+The search makes eight decisions. Each decision may be wrong while the filter has not settled, and a
+later step recovers it when the code was close enough to the null, in both directions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Step up / down, codes
+     - 10 / 11
+     - 7
+     - 5
+     - 3
+     - 2
+     - 2
+     - 1
+     - 1
+   * - Recovered within, codes
+     - 10
+     - 8
+     - 5
+     - 4
+     - 3
+     - 1
+     - 1
+     - 0
+
+The steps add up to 31 up and 32 down from the reset code 100000, so codes 63 and 0 are reached.
+The last decision rounds by one code either way. Because the last two steps are one code each, the
+final code has the parity that the first decision gave it, and it lies within one code of the
+detector null (half a code on average), which is the floor of any search that judges whole codes.
+After the reset release two falling edges synchronise it, the eight decisions take the next eight
+falling edges, and on the one after, both candidates take the final code and ``done`` rises. The
+logic then stops loading, so the pins keep the final code whatever the comparator decides. This
+takes 11 edges or 17.6 ns after the release at most. In the whole-circuit testbenches ``rst_n`` is
+released at 4.2 ns, the decisions fall at 7.625 to 18.825 ns and ``done`` rises after the edge at
+20.425 ns, 16.2 ns after the release. The register that did not hold the final code changes at that
+edge, and the pins may show its old code until it does, about 1.1 ns at the slow corner, which ends
+before the trimmed record at 21.8 ns.
+
+Because ``cmp`` holds the old decision until the new one is made, the pins first show the new
+candidates under the old decision (the guessed code), from the clock path, and then the decided
+code, from ``cmp``. Where the decision repeats, the guessed code is the decided one. Where it
+changes, the pins show the guessed code until the decision arrives or, if the candidates arrive
+later than ``cmp``, the other candidate of the previous edge until the candidates arrive. Either
+code stands for the difference between the two arrivals, so the budget keeps them close. The
+whole-circuit testbenches and the model apply the two paths with their routed delays apart.
+
+The loop's budget at the slow corner is taken at the kit's slow Liberty corner (1.08 V, 125 C),
+which is slower than the part at the analog slow corner (1.14 V, -5 C). The analog fast corner
+(85 C) takes the delays of the typical Liberty corner, because the fast Liberty corner (-40 C) is
+faster than the part at 85 C.
+
+.. list-table:: Loop timing after the falling edge of ``cal_clk``, ns
+   :header-rows: 1
+
+   * - Part
+     - Slow
+     - Typical
+     - Analog fast
+     - Run
+   * - comparator, half a step, ``cmp`` at ``vdd``/2 (100 fF)
+     - 0.66
+     - 0.47
+     - 0.37
+     - ``decision``, schematic
+   * - ``cmp`` to the trim pins through the select
+     - 0.42
+     - 0.28
+     - 0.28
+     - ``flow``, routed
+   * - falling edge to the candidates at the pins
+     - 1.07
+     - 0.70
+     - 0.70
+     - ``flow``, routed
+   * - latest code at the pins
+     - 1.08
+     - 0.75
+     - 0.70
+     -
+   * - left for the trim DAC and the filter
+     - 0.52
+     - 0.85
+     - 0.90
+     -
+   * - needed by the search, plus 0.1 ns
+     - 0.34
+     -
+     -
+     - model, slow corner
+
+The search needs 0.24 ns after the code arrives at the slow corner: with the slow corner's model
+parameters and no detector offset, the worst residual over clock offsets from -15 to +15 mV stays
+at or below 0.25% of duty for a latest code arrival up to 1.36 ns after the edge and rises above it
+at 1.37 ns (``model/tb_calyield.sv`` with the delays swept, 0.5 mV steps). The constraints of the
+``flow`` testbench say what the loop does: ``cmp`` crosses ``vdd``/2 at most 0.67 ns after the
+falling edge at the ``clk`` port (the slow corner's half-step decision time) and at least 0.21 ns
+after it (the fast corner's large-input decision time), and ``trim`` must reach the pins 1.25 ns
+after the edge, which leaves the filter 0.35 ns, the search's need plus 0.1 ns. The port delays
+count from the ``clk`` port, because the comparator and the trim DAC run on the bench clock ahead of
+the block's clock tree. ``cmp`` drives the six selects at the pins and one buffer for the rest of the
+logic, about 50 fF with the routed wire, and the ``decision`` testbench and the whole-circuit
+testbenches load it with 100 fF. ``flow`` prints the routed delays from ``cmp`` and from the clock
+edge to the pins at each Liberty corner and the routed load on ``cmp``, and project rows hold them to
+the values that the whole-circuit testbenches apply (1.15 and 0.45 ns at the slow corner, 0.75 and
+0.30 ns at the typical and analog fast corners) and to the 100 fF.
+
+At the slow corner a decision 1/20 of a trim step from the trip point in one direction is not made
+before the comparator is reset at the rising edge of ``cal_clk``, and ``cmp`` then keeps the previous
+decision (``decision`` testbench, which counts such lost decisions). That acts as a hysteresis of less
+than a tenth of a step, which the search's redundancy covers, and the registers take ``cmp`` one
+period after the comparator fires, so a decision is never taken half made.
 
 The real-number model (``model/hoimux_model.sv``) has the same structure: the two TAS as gain with
 odd-order terms and one pole, the selector as two complementary switching functions whose duty follows
 the clock offset and the trim code and whose phases carry the measured skew, the output pole into the
-lines, the detector's filter, offset and sampled comparator, and the real ``hoimux_cal``. The
-``model`` testbench takes every parameter from block runs at the same corner, with the drawn core
-extracted, and runs the model on full-scale tones at 937.5 MHz, 14.6875 GHz and 18.4375 GHz (bin 59,
-the first coherent bin above 18 GHz) and on a 40 GBd PAM-4 pattern, each at +15 mV of clock offset.
-It prints the image and the final trim code beside the ENOB, so that the model can be compared with
-the transistors where the duty matters, and not only at 937.5 MHz, where it hardly does. The
-``logic`` testbench runs the search in Icarus against the model's clock and detector, with the slow
-corner's filter and the plan's 0.15 ns clock-to-trim latency, so that it judges the search itself;
-``make calyield`` records the search at the routed latencies. It checks the final code against the one that nulls the duty, for nulls inside the
-range, beyond both ends, with detector offsets and with one decision flipped near the null, checks
-a reset in the middle of a search and a ``cal_clk`` that starts after the release, and counts every
-unknown output after the first reset. The ``flow`` testbench takes ``hoimux_cal`` through the kit's
-OpenROAD flow, counts routing, antenna and open-net violations, and times the routed block at the
-slow and fast Liberty corners with a 5% derate, with ``cmp`` arriving 0.6 ns at most and 0.3 ns at
-least after the falling edge of ``cal_clk`` and the outputs due 0.15 ns after its rising edge.
+lines, the detector's filter, offset and sampled comparator with a decision time that grows as its
+input shrinks, and the real search logic with the select and its two delays. The ``model`` testbench
+takes every parameter from block runs at the same corner, with the drawn core extracted, and runs the
+model on full-scale tones at 937.5 MHz, 14.6875 GHz and 18.4375 GHz (bin 59, the first coherent bin
+above 18 GHz) and on a 40 GBd PAM-4 pattern, each at +15 mV of clock offset. It prints the image and
+the final trim code beside the ENOB, so that the model can be compared with the transistors where the
+duty matters, and not only at 937.5 MHz, where it hardly does. The ``logic`` testbench runs the
+search in Icarus against the model's clock and detector with the slow corner's parameters and
+delays. It checks the final code against the one that nulls the duty for nulls inside the range,
+beyond both ends, with detector offsets, with one wrong decision in each direction at each step,
+with a decision that arrives together with the guessed code, and at clock offsets between the
+specification's rows, checks a reset in the middle of a search and a ``cal_clk`` that starts after
+the release, and counts every unknown output after the first reset. ``make calyield`` runs the
+calibration through the model over clock and detector offsets at every corner. The ``flow``
+testbench takes ``hoimux_cal`` through the kit's OpenROAD flow, counts routing, antenna and open-net
+violations, and times the routed block at the slow and fast Liberty corners with a 5% derate.
 
 Mismatch budget
 ---------------
@@ -253,9 +370,12 @@ single blocks at the typical corner over 30 fixed-seed samples (schematic unless
    * - Term
      - Size
      - Run
-   * - half a trim step (uniform, not a sigma)
-     - 0.052 to 0.061
+   * - one trim step, the search's final error at most (uniform over 0 to one step, not a sigma)
+     - 0.104 to 0.121
      - ``clockchain``, each corner
+   * - clock ripple at the decision, a fixed offset that depends on the phase of ``cal_clk``
+     - 0.06 or less
+     - note on detector settling
    * - detector null against crossing null at +/-15 mV, nominal
      - 0.006 or less
      - ``clockchain``, each corner
@@ -322,11 +442,11 @@ Benches
 -------
 
 A whole-circuit bench ramps the supplies in 1 ns, records the untrimmed figures from 4.0 to 7.2 ns
-and releases ``rst_n`` at 4.8 ns, during that record. The release passes the two synchroniser flops
-first, so the code moves only on the third rising edge of ``cal_clk`` after it (8.4 ns), after the
-record. The trimmed figures are recorded from 21.8 to 25.0 ns. The last trim step is taken about
-13.4 ns after the release, so the trimmed record starts 17 ns after it, and the settling figure can
-show any settling up to 20.2 ns after the release. Each
+and releases ``rst_n`` at 4.2 ns, during that record. The release passes the two synchroniser flops
+first, so the code moves only after the third falling edge of ``cal_clk`` after it (7.625 ns), after
+the record. The trimmed figures are recorded from 21.8 to 25.0 ns. The last decision is taken on the
+falling edge at 18.825 ns, 14.6 ns after the release, so the trimmed record starts 17.6 ns after the
+release, and the settling figure can show any settling up to 20.8 ns after it. Each
 DAC is an 8-bit NRZ source at 20 GS/s with 10 ps edges behind 50 ohm per side, DAC2 25 ps after DAC1.
 The DACs run from 0.5 ns before each record to its end and idle at mid code in between, as they
 would during a calibration at start-up. The run then needs 1 ps steps only around the records. The clock is a 0.6 Vppd sine behind 50 ohm per side with its offset added differentially.

@@ -108,14 +108,16 @@ Two testbenches gave no figure at one crossing each:
   operating point fragile, and the deck no longer carries them (see the note on the clock testbench
   run time, Attempts 8 and 9). Rerun at ``slow_hot_low`` and ``typical`` without mismatch, the null
   difference is -0.014% and -0.002% at +15 mV.
-* ``detstart`` at ``slow_hot_low``: the transient without bias stops on a too small time step in
-  the input pair of the preamplifier (``xqap01``) just after the second supply has ramped, in the
-  testbench with 150 ns between the supplies as in the testbench with 300 ns. The kit's npn13G2
-  self-heating is known to stall at zero current, and the input pair carries none without
-  ``iref``, so the simulator is the first suspect, but the cause was not traced. The gate margin
-  at that corner is not measured and is listed in ``signoff/pending`` as ``crossed-detstart``.
+* ``detstart`` at ``slow_hot_low``: the transient without bias stopped on a too small time step in
+  the input pair of the preamplifier (``xqap01``) just after the second supply had ramped. The
+  cause and the fix, a junction gmin of 1e-10 S in the testbench, are in the note on the detector
+  start-up testbench at that corner. With the fix, ``detstart`` completes at all six crossed corners
+  and the three locked ones (0.111 V at ``slow_hot_low``), and every other figure of it moves by at
+  most 0.12 mV (``signoff sim benches/crossed.toml detstart``, schematic, no mismatch).
 
 ``detstart`` at ``fast_cold_high`` also stopped in the same way with the 300 ns testbench, and
 completed with the 150 ns testbench that CI now runs (0.070 V). The runs of the first ``make
-crossed`` used the testbenches as they were before those two changes, and the two reruns above
-used the changed ones.
+crossed`` used the testbenches as they were before those changes, and the reruns above used the
+changed ones. The ``decision_ps`` column is the decision time that the ``detector`` testbench then
+printed, to 0.85 ``vdd`` with one inverter as the load. The ``decision`` testbench now measures the
+decision time with the routed logic's load, and was not run at the crossed corners.

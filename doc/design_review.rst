@@ -15,8 +15,12 @@ reviewer who read only the specification and the plan, worked the budgets by han
 decks of the clock chain with the kit's models; its findings are V1 to V5. When the routed logic's
 clock-to-trim latency replaced the 0.15 ns budget and the model, logic and flow testbenches were
 added to the plan, a reviewer who read only the specification and the new plan worked the loop's
-timing and replayed the search in Python, without circuit simulation; its findings are W1 to W9. Each row
-below gives the failing case, its severity, the fix that the design carries and the test or run that
+timing and replayed the search in Python, without circuit simulation; its findings are W1 to W9. A
+reading of the routed logic's slack and of whole-circuit runs at clock offsets between the rows
+gave X1 to X6, and the calibration was re-timed for them. The new timing was reviewed by a reviewer
+who read only the specification and the new plan, replayed the search and the loop in Python from
+the plan's figures and ran no circuit; its findings are Y1 to Y4. The sums of the search were then
+given two periods in two banks, after the review. Each row below gives the failing case, its severity, the fix that the design carries and the test or run that
 covers it. "Open" means the case still fails or the covering part is not built yet, and the row is
 listed in ``signoff/pending``.
 
@@ -269,3 +273,86 @@ listed in ``signoff/pending``.
      - minor
      - Fixed: the plan gives the routed figures once, from the flow's report.
      - ``flow`` figures.
+   * - X1
+     - One decision a cycle took 1.70 ns before any settling at the slow Liberty corner (comparator
+       0.60 ns, ``cmp`` to the register 0.74 ns less the clock tree, clock to trim 0.61 ns). At
+       +7 mV of clock offset at the slow corner the search ended 1.29% of duty off, worse than no
+       calibration (0.83%).
+     - blocker
+     - Fixed: every register loads on the comparator's falling edge and ``cmp`` reaches the trim
+       pins through one select, the sums of the next candidates take two periods in two banks,
+       and the ``flow`` constraints are those of the new loop.
+     - ``flow`` rows; ``make offsets`` (``image`` at +/-7 mV, slow); ``make calyield``.
+   * - X2
+     - The steps 16, 8, 4, 2, 2 and 1 with a rounding decision that only adds recover an early
+       error of two codes upward but only one downward.
+     - major
+     - Fixed: the steps 10 or 11, 7, 5, 3, 2, 2, 1 and 1 recover a wrong decision within 10, 8, 5,
+       4, 3, 1 and 1 codes of the null in both directions.
+     - ``make rtl-test`` (one wrong decision at each step on either side of the null); the
+       ``logic`` testbench's flips in both directions.
+   * - X3
+     - With a select at the pins, ``cmp`` holds its last decision, so the candidates loaded on the
+       comparator's edge reach the pins under the previous decision until the new one arrives.
+     - major
+     - Fixed in the budget: the candidates (clock path) and the decision (``cmp`` path) arrive close
+       together at every corner, the code at the pins is the later of the two, and the
+       testbenches apply both paths apart.
+     - ``logic`` case with a decision that arrives with the guessed code; ``image`` at the fast
+       corner.
+   * - X4
+     - ``d_cosim`` has one output delay, captures ``cmp`` at ``vdd``/2 with no setup time and
+       switches every trim bit at once.
+     - major
+     - Fixed: the cosimulated logic gives the two candidates, and XSPICE gates select them with
+       ``cmp``, so the delays from the clock and from ``cmp`` are applied apart. The registers take
+       ``cmp`` one period after the decision, so no setup time is missing.
+     - Rows ``routed_clock_to_trim_*``, ``routed_cmp_to_trim_*`` and ``routed_cmp_load``.
+   * - X5
+     - The analog fast corner took its latency from the fast Liberty corner at -40 C, and the
+       minimum ``cmp`` arrival was the half-step decision time.
+     - major
+     - Fixed: the analog fast corner applies the typical Liberty corner's delays, the rows hold the
+       later of the typical and fast Liberty corners to them, and the minimum ``cmp`` arrival is the
+       fast corner's large-input decision time.
+     - Rows ``decision_large_fast`` and ``routed_*_typical``.
+   * - X6
+     - A skew between ``clk_selp`` and ``clk_seln`` moves both crossings together and leaves the
+       image unchanged, and the quad pairs' common switching offset acts as a duty error, so the
+       skew trim named as the next step cannot cancel the error it was meant for. The split of each
+       sample's image by magnitudes failed for 4 of 40 samples.
+     - major
+     - Fixed in the note on the image over mismatch and in the record, which projects each sample's
+       complex image ratio onto its duty vector at one fixed output delay.
+     - ``make mismatch``.
+   * - Y1
+     - The last two steps are one code each, so the final code has one parity and lies up to one
+       code from the null, while the duty budget carried half a step.
+     - major
+     - Fixed in the budget: it carries a full step (0.104 to 0.121%) and the ripple at the
+       decision (0.06%). One code is the floor of any search that judges whole codes.
+     - ``make rtl-test`` (final code within one code); ``make calyield``.
+   * - Y2
+     - The plan gave no state after ``done``, while the comparator keeps deciding and ``cmp``
+       keeps driving the select.
+     - major
+     - Already handled in the logic and now in the plan: after the last decision every step is
+       zero, so both candidates hold the final code and the pins keep it whatever ``cmp`` does. The
+       register that did not hold the final code changes on the ``done`` edge, before the trimmed
+       record.
+     - ``make rtl-test`` (code held for six edges after ``done``); ``logic`` hold check.
+   * - Y3
+     - The ``flow`` output constraint left the filter the search's need without the 0.1 ns margin
+       that the budget table claimed.
+     - minor
+     - Fixed: the table and the constraint now give the same figures.
+     - ``flow`` constraints.
+   * - Y4
+     - ``cmp`` enters more than one register, so a decision that resolves late could be taken
+       differently by different registers.
+     - minor
+     - No change: the registers take ``cmp`` one period after the comparator fires, and a decision
+       that the comparator has not made when it is reset leaves the previous decision held. The
+       resolution time is the ``decision`` testbench's near-null figure.
+     - ``decision`` prints the near-null decision time.
+

@@ -7,8 +7,10 @@ export DESIGN_NAME = hoimux_cal
 export DESIGN_NICKNAME = hoimux_cal
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(HOIMUX_ROOT)/rtl/hoimux_cal.sv
+export VERILOG_FILES = $(HOIMUX_ROOT)/rtl/hoimux_cal_search.sv $(HOIMUX_ROOT)/rtl/hoimux_cal.sv
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D HOIMUX_KIT_CELLS
+export PRE_FLOORPLAN_TCL = $(HOIMUX_FLOW)/keep_cmp_buffer.tcl
 export SDC_FILE = $(HOIMUX_FLOW)/hoimux_cal.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 1600
 
@@ -17,13 +19,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.0
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # Floorplan
-export DIE_AREA = 0 0 120 120
-export CORE_AREA = 20 20 100 100
-export PLACE_DENSITY = 0.60
+export DIE_AREA = 0 0 180 180
+export CORE_AREA = 20 20 160 160
+export PLACE_DENSITY = 0.45
 export MAKE_TRACKS = $(HOIMUX_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(HOIMUX_FLOW)/fastroute.tcl
 

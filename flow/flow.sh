@@ -52,26 +52,53 @@ read_spef $out/routed.spef
 
 # Save the critical paths
 set outputs [get_ports {trim[*] done}]
+set registers [all_registers -clock_pins]
 set fields {slew cap fanout}
 report_checks -path_delay max -group_path_count 5 -fields $fields -digits 3 > $out/setup.rpt
 report_checks -path_delay min -group_path_count 5 -fields $fields -digits 3 > $out/hold.rpt
-report_checks -path_delay max -to $outputs -format full_clock_expanded -fields $fields -digits 3 > $out/clock_to_trim.rpt
-report_checks -path_delay max -from [get_ports cmp] -format full_clock_expanded -fields $fields -digits 3 > $out/cmp.rpt
+report_checks -path_delay max -from $registers -to $outputs -format full_clock_expanded -fields $fields -digits 3 > $out/clock_to_trim.rpt
+report_checks -path_delay max -from [get_ports cmp] -to $outputs -format full_clock_expanded -fields $fields -digits 3 > $out/cmp_to_trim.rpt
+report_checks -path_delay max -from [get_ports cmp] -to [all_registers -data_pins] -fields $fields -digits 3 > $out/cmp.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/electrical.rpt
+report_net -digits 4 cmp > $out/cmp_net.rpt
 
-# Find the latest output after the rising clk edge at the port
-set late [lindex [find_timing_paths -path_delay max -to $outputs] 0]
-if {$late eq ""} { error "no timed path reaches the outputs" }
-set clock_to_trim [get_property [lindex [get_property $late points] end] arrival]
-set cmp_path [lindex [find_timing_paths -path_delay max -from [get_ports cmp]] 0]
+# Time the outputs from the falling clk edge at the port
+# Every register loads on the falling edge, so a register's output path starts half a period
+# after the clock's origin.
+set fall [expr {[get_property [get_clocks cal_clk] period] / 2.0}]
+set late [lindex [find_timing_paths -path_delay max -from $registers -to $outputs] 0]
+if {$late eq ""} { error "no timed path from the registers reaches the outputs" }
+set clock_to_trim [expr {[get_property [lindex [get_property $late points] end] arrival] - $fall}]
+
+# Time the path from cmp to the pins from its arrival at the port
+set through [lindex [find_timing_paths -path_delay max -from [get_ports cmp] -to $outputs] 0]
+if {$through eq ""} { error "no timed path from cmp reaches the outputs" }
+set points [get_property $through points]
+set cmp_to_trim [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+
+# Take the slack of cmp into the registers
+set cmp_path [lindex [find_timing_paths -path_delay max -from [get_ports cmp] -to [all_registers -data_pins]] 0]
 if {$cmp_path eq ""} { error "no timed path starts at cmp" }
 set cmp_slack [get_property $cmp_path slack]
+
+# Read the load on cmp, pins and routed wire, the larger where a range is given
+set cmp_load ""
+set handle [open $out/cmp_net.rpt r]
+foreach line [split [read $handle] "\n"] {
+  if {[regexp {Total capacitance:\s*([0-9.]+)(?:-([0-9.]+))?} $line -> low high]} {
+    set cmp_load [expr {$high eq "" ? $low : max($low, $high)}]
+  }
+}
+close $handle
+if {$cmp_load eq ""} { error "no total capacitance of cmp in $out/cmp_net.rpt" }
 
 set figures [dict create \
   setup_slack_${corner}_ns [worst_slack -max] \
   hold_slack_${corner}_ns [worst_slack -min] \
   clock_to_trim_${corner}_ns $clock_to_trim \
-  cmp_slack_${corner}_ns $cmp_slack]
+  cmp_to_trim_${corner}_ns $cmp_to_trim \
+  cmp_slack_${corner}_ns $cmp_slack \
+  cmp_load_${corner}_ff [expr {1000.0 * $cmp_load}]]
 
 # Count routing faults and cells once
 if {$corner eq "slow"} {
@@ -137,7 +164,9 @@ for corner in slow typical fast; do
   done < "$file"
 done
 for name in setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns \
-    clock_to_trim_slow_ns clock_to_trim_typical_ns clock_to_trim_fast_ns cmp_slack_slow_ns cmp_slack_fast_ns \
+    clock_to_trim_slow_ns clock_to_trim_typical_ns clock_to_trim_fast_ns \
+    cmp_to_trim_slow_ns cmp_to_trim_typical_ns cmp_to_trim_fast_ns cmp_slack_slow_ns cmp_slack_fast_ns \
+    cmp_load_slow_ff \
     antenna_violations unrouted_nets \
     cells registers cell_area_um2; do
   [[ -n ${figure[$name]:-} ]] || fail "figure $name was not reported"
@@ -149,6 +178,7 @@ drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailed
 [[ $drc =~ ^[0-9]+$ ]] || fail "unreadable routing DRC count '$drc'"
 
 lower() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f", (a < b) ? a : b }'; }
+higher() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f", (a > b) ? a : b }'; }
 antenna=${figure[antenna_violations]%.*}
 unrouted=${figure[unrouted_nets]%.*}
 say "finished in $(( $(date +%s) - started )) s"
@@ -164,9 +194,15 @@ setup_slack_slow_ns = ${figure[setup_slack_slow_ns]}
 setup_slack_fast_ns = ${figure[setup_slack_fast_ns]}
 hold_slack_slow_ns = ${figure[hold_slack_slow_ns]}
 hold_slack_fast_ns = ${figure[hold_slack_fast_ns]}
-clock_to_trim_ns = ${figure[clock_to_trim_slow_ns]}
+clock_to_trim_slow_ns = ${figure[clock_to_trim_slow_ns]}
 clock_to_trim_typical_ns = ${figure[clock_to_trim_typical_ns]}
 clock_to_trim_fast_ns = ${figure[clock_to_trim_fast_ns]}
+cmp_to_trim_slow_ns = ${figure[cmp_to_trim_slow_ns]}
+cmp_to_trim_typical_ns = ${figure[cmp_to_trim_typical_ns]}
+cmp_to_trim_fast_ns = ${figure[cmp_to_trim_fast_ns]}
+clock_to_trim_hot_ns = $(higher "${figure[clock_to_trim_typical_ns]}" "${figure[clock_to_trim_fast_ns]}")
+cmp_to_trim_hot_ns = $(higher "${figure[cmp_to_trim_typical_ns]}" "${figure[cmp_to_trim_fast_ns]}")
+cmp_load_ff = $(printf %.1f "${figure[cmp_load_slow_ff]}")
 cmp_slack_slow_ns = ${figure[cmp_slack_slow_ns]}
 cmp_slack_fast_ns = ${figure[cmp_slack_fast_ns]}
 cells = ${figure[cells]%.*}

@@ -95,10 +95,15 @@ endmodule
 // decides on the falling edge of cal_clk and holds its decision. The comparator trips where the
 // filtered clock equals trip_v, the clock's mean at the duty of the detector's offset. A
 // preamplifier time constant of zero leaves its pole out.
+//
+// The latch regenerates from its input, so a small input takes longer:
+//   t = decision_delay_s + decision_log_s * ln(half_step_v / |input|),   t >= decision_large_s
+// where decision_delay_s is the time for half a trim step (half_step_v at the filter output).
 module hoimux_detector (
     input  logic tick,
     input  real  clk_diff,
     input  real  trip_v,
+    input  real  half_step_v,
     input  logic cal_clk,
     output logic cmp
 );
@@ -108,13 +113,17 @@ module hoimux_detector (
     real gain;
     real offset_pct;
     real decision_delay_s;
+    real decision_log_s;
+    real decision_large_s;
     logic flip_next;
 
     real first = 0.0;
     real second = 0.0;
     real third = 0.0;
     real sensed;
+    real decision_s;
     logic decision;
+    int evaluation = 0;
 
     initial begin
         cmp = 1'b0;
@@ -128,19 +137,46 @@ module hoimux_detector (
         third += (second - third) * `HOIMUX_STEP_S / (preamp_tau_s + `HOIMUX_STEP_S);
     end
 
+    // Time the latch takes to resolve an input
+    function automatic real decision_time_s(input real input_v);
+        real regenerate_s;
+        regenerate_s = decision_delay_s + decision_log_s * $ln(half_step_v / $abs(input_v));
+        return regenerate_s > decision_large_s ? regenerate_s : decision_large_s;
+    endfunction
+
+    // Resolve the latch unless its reset comes first
+    // The latch resets while cal_clk is high, and its output latch keeps the previous decision,
+    // so a decision that needs longer than the low phase never reaches cmp.
+    task automatic resolve(input logic value, input real delay_s, input int number);
+        #(delay_s * 1e12);
+        if (number == evaluation && cal_clk === 1'b0) cmp = value;
+    endtask
+
     // Decide on the falling edge
     always @(negedge cal_clk) begin
+        evaluation++;
         sensed = gain * (third - trip_v);
         decision = sensed > 0.0;
         if (flip_next) begin
             decision = ~decision;
             flip_next = 1'b0;
         end
-        cmp <= #(decision_delay_s * 1e12) decision;
+
+        // Leave cmp as it is for an input of exactly zero, which never resolves
+        if (third != trip_v) begin
+            decision_s = decision_time_s(third - trip_v);
+            fork
+                resolve(decision, decision_s, evaluation);
+            join_none
+        end
     end
 endmodule
 
 // Calibration loop around the search
+// The logic registers both candidate codes on the falling edge of cal_clk, and cmp selects one at
+// the pins. The candidates reach the select clock_to_trim_s - cmp_to_trim_s after the edge, and
+// the select drives the pins cmp_to_trim_s later. Both are transport delays, so a short wrong
+// code between the two arrivals reaches the trim DAC as it would from the routed block.
 module hoimux_cal_loop (
     input  logic       tick,
     input  logic       cal_clk,
@@ -152,19 +188,37 @@ module hoimux_cal_loop (
     output logic       done,
     output logic       cmp
 );
-    real clock_to_trim_s;
-    real trip_v = 0.0;
+    // Half a trim step as the decision deck applies it, whatever the corner's own step
+    localparam real HALF_STEP_PCT = 0.05;
 
-    logic [5:0] trim_logic;
+    real clock_to_trim_s;
+    real cmp_to_trim_s;
+    real trip_v = 0.0;
+    real half_step_v = 0.0;
+
+    logic [5:0] up_next;
+    logic [5:0] down_next;
+    logic       running;
+    logic [5:0] up;
+    logic [5:0] down;
+    logic [5:0] up_at_select;
+    logic [5:0] down_at_select;
     logic       done_logic;
     real        duty_pct;
 
-    hoimux_cal logic_core (
-        .clk(cal_clk), .rst_n(rst_n), .cmp(cmp), .trim(trim_logic), .done(done_logic)
+    hoimux_cal_search search (
+        .clk(cal_clk), .rst_n(rst_n), .cmp(cmp), .up_next(up_next), .down_next(down_next), .running(running),
+        .done(done_logic)
     );
 
-    // Delay the outputs by the routed clock-to-trim latency
-    always @(trim_logic) trim <= #(clock_to_trim_s * 1e12) trim_logic;
+    hoimux_cal_codes codes (
+        .clk(cal_clk), .running(running), .up_next(up_next), .down_next(down_next), .up(up), .down(down)
+    );
+
+    // Delay the candidates to the select, then the select to the pins
+    always @(up) up_at_select <= #((clock_to_trim_s - cmp_to_trim_s) * 1e12) up;
+    always @(down) down_at_select <= #((clock_to_trim_s - cmp_to_trim_s) * 1e12) down;
+    always @(cmp, up_at_select, down_at_select) trim <= #(cmp_to_trim_s * 1e12) (cmp ? up_at_select : down_at_select);
     always @(done_logic) done <= #(clock_to_trim_s * 1e12) done_logic;
 
     hoimux_clock clock (
@@ -172,14 +226,17 @@ module hoimux_cal_loop (
     );
 
     hoimux_detector detector (
-        .tick(tick), .clk_diff(clk_diff), .trip_v(trip_v), .cal_clk(cal_clk), .cmp(cmp)
+        .tick(tick), .clk_diff(clk_diff), .trip_v(trip_v), .half_step_v(half_step_v), .cal_clk(cal_clk), .cmp(cmp)
     );
 
-    // Refer the detector's offset to the filtered clock before each decision
-    always @(posedge cal_clk) trip_v = clock.mean_at_duty(50.0 + detector.offset_pct);
+    // Refer the detector's offset and the half-step input to the filtered clock before each decision
+    always @(posedge cal_clk) begin
+        trip_v = clock.mean_at_duty(50.0 + detector.offset_pct);
+        half_step_v = clock.mean_at_duty(50.0 + detector.offset_pct + HALF_STEP_PCT) - trip_v;
+    end
 
     // Set one parameter of the loop by name; index is -1 for a name that is not the loop's
-    localparam int PARAMETER_COUNT = 21;
+    localparam int PARAMETER_COUNT = 24;
 
     task automatic set_parameter(input logic [8*32-1:0] name, input real value, output int index);
         case (name)
@@ -203,7 +260,10 @@ module hoimux_cal_loop (
             "detector_gain":       begin index = 17; detector.gain = value; end
             "detector_offset_pct": begin index = 18; detector.offset_pct = value; end
             "decision_delay_s":    begin index = 19; detector.decision_delay_s = value; end
-            "clock_to_trim_s":     begin index = 20; clock_to_trim_s = value; end
+            "decision_log_s":      begin index = 20; detector.decision_log_s = value; end
+            "decision_large_s":    begin index = 21; detector.decision_large_s = value; end
+            "clock_to_trim_s":     begin index = 22; clock_to_trim_s = value; end
+            "cmp_to_trim_s":       begin index = 23; cmp_to_trim_s = value; end
             default: index = -1;
         endcase
     endtask
@@ -385,7 +445,7 @@ module hoimux_model;
         if (!$value$plusargs("stimulus=%s", stimulus_file)) $fatal(1, "model: +stimulus=FILE missing");
         if (!$value$plusargs("wave=%s", wave_file)) $fatal(1, "model: +wave=FILE missing");
         if (!$value$plusargs("clock_offset=%f", clock_offset_v)) $fatal(1, "model: +clock_offset=VOLT missing");
-        if (!$value$plusargs("release=%f", release_s)) release_s = 4.825e-9;
+        if (!$value$plusargs("release=%f", release_s)) release_s = 4.225e-9;
         if (!$value$plusargs("stop=%f", stop_s)) stop_s = 25.1e-9;
         if (!$value$plusargs("record_start=%f", record_start_s)) record_start_s = 3.5e-9;
         read_parameters(parameter_file);

@@ -4,7 +4,7 @@
 
 module tb_calyield;
 
-    localparam real RELEASE_AFTER_EDGE_PS = 400.0;
+    localparam real RELEASE_AFTER_EDGE_PS = 600.0;
     localparam real RECORD_PS = 20200.0;
     localparam real SAMPLE_PS = 50.0;
 
@@ -57,10 +57,19 @@ module tb_calyield;
         int trial;
         real clock_offset_v;
         real detector_offset_pct;
+        real delay_s;
+        int index;
         if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "calyield: +params=FILE missing");
         if (!$value$plusargs("trials=%s", trial_file)) $fatal(1, "calyield: +trials=FILE missing");
         if (!$value$plusargs("results=%s", result_file)) $fatal(1, "calyield: +results=FILE missing");
         read_parameters(parameter_file);
+
+        // Replace the logic's delays where a study asks for others
+        if ($value$plusargs("clock_to_trim=%f", delay_s)) loop.set_parameter("clock_to_trim_s", delay_s, index);
+        if ($value$plusargs("cmp_to_trim=%f", delay_s)) loop.set_parameter("cmp_to_trim_s", delay_s, index);
+        $display("calyield: clock to trim %0.1f ps, cmp to trim %0.1f ps", 1e12 * loop.clock_to_trim_s, 1e12 * loop.cmp_to_trim_s);
+        if (loop.cmp_to_trim_s < 0.0 || loop.clock_to_trim_s < loop.cmp_to_trim_s)
+            $fatal(1, "calyield: cmp to trim must lie between 0 and the clock-to-trim delay");
         trials = $fopen(trial_file, "r");
         results = $fopen(result_file, "w");
         if (trials == 0 || results == 0) $fatal(1, "calyield: can't open %s or %s", trial_file, result_file);
@@ -69,7 +78,7 @@ module tb_calyield;
             if ($fscanf(trials, "%d %f %f\n", trial, clock_offset_v, detector_offset_pct) != 3)
                 $fatal(1, "calyield: unreadable line in %s", trial_file);
 
-            // Hold reset for two calibration periods, then release 0.4 ns after a rising edge
+            // Hold reset over three rising edges, then release 0.2 ns before a falling edge
             rst_n = 1'b0;
             loop.clock.duty_reset_pct = loop.clock.duty_at_offset(clock_offset_v);
             loop.detector.offset_pct = detector_offset_pct;

@@ -1,6 +1,6 @@
 # Calibration logic: cosimulation library and Icarus testbench
 
-CAL_RTL     := rtl/hoimux_cal.sv
+CAL_RTL     := rtl/hoimux_cal_search.sv rtl/hoimux_cal.sv
 CAL_COSIM   := build/cosim/hoimux_cal_cosim.so
 CAL_TB      := build/rtl/tb_hoimux_cal.vvp
 
@@ -8,14 +8,16 @@ CAL_TB      := build/rtl/tb_hoimux_cal.vvp
 
 cosim: $(CAL_COSIM)
 
-# Build from inside build/cosim so that Verilator's object folder stays there. The wrapper keeps
-# its .v name because vlnggen names the library after the first .v file it is given.
-$(CAL_COSIM): rtl/hoimux_cal_cosim.v $(CAL_RTL)
+# Build from inside build/cosim/work so that Verilator's object folder stays there, and move the
+# library into place at the end so that a simulation that starts meanwhile never finds half a file.
+# The wrapper keeps its .v name because vlnggen names the library after the first .v file it is given.
+$(CAL_COSIM): rtl/hoimux_cal_cosim.v rtl/hoimux_cal_search.sv
 	@echo "building $@"
-	@mkdir -p build/cosim
-	@rm -rf build/cosim/hoimux_cal_cosim_obj_dir
-	cd build/cosim && ngspice vlnggen $(CURDIR)/rtl/hoimux_cal_cosim.v $(CURDIR)/$(CAL_RTL) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
-	@test -s $@ || { echo "vlnggen wrote no $@"; tail -20 build/cosim/vlnggen.log; exit 1; }
+	@rm -rf build/cosim/work
+	@mkdir -p build/cosim/work
+	cd build/cosim/work && ngspice vlnggen $(CURDIR)/rtl/hoimux_cal_cosim.v $(CURDIR)/rtl/hoimux_cal_search.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -s build/cosim/work/hoimux_cal_cosim.so || { echo "vlnggen wrote no library"; tail -20 build/cosim/work/vlnggen.log; exit 1; }
+	@mv -f build/cosim/work/hoimux_cal_cosim.so $@
 
 rtl-test: $(CAL_TB)
 	@echo "running the hoimux_cal testbench"

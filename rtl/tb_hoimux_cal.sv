@@ -13,7 +13,9 @@ module tb_hoimux_cal;
     logic       done;
 
     real null_code;
+    real flip_window;
     int  flip_at;
+    int  flips;
     int  edges;
     int  passed = 0;
     int  failed = 0;
@@ -23,25 +25,29 @@ module tb_hoimux_cal;
 
     always #(PERIOD/2) clk = ~clk;
 
-    // Count rising edges since the reset release
-    always @(posedge clk or negedge rst_n) begin
+    // Count falling edges since the reset release
+    always @(negedge clk or negedge rst_n) begin
         if (!rst_n) edges <= 0;
         else        edges <= edges + 1;
     end
 
-    // Plant: the comparator judges the code present at the falling edge. The decision that the
-    // logic takes at edge 3 + flip_at is inverted when the code lies within two of the null,
-    // as an unsettled filter would do after a large step.
+    // Plant: the comparator judges the code present at the falling edge, before the logic loads
+    // its registers on the same edge. Decision k of the search is made on falling edge k + 2
+    // after the release. That decision is inverted when the code lies within flip_window of the
+    // null, as an unsettled filter would do after a large step.
     always @(negedge clk) begin
         logic decision;
         decision = real'(trim) < null_code;
-        if (rst_n && edges + 1 == 3 + flip_at && (real'(trim) - null_code) <= 2.0 && (null_code - real'(trim)) <= 2.0)
+        if (rst_n && edges + 1 == 2 + flip_at && (real'(trim) - null_code) <= flip_window
+                && (null_code - real'(trim)) <= flip_window) begin
             decision = ~decision;
+            flips++;
+        end
         cmp <= #150 decision;
     end
 
     // Flag unknown outputs at every edge while not in reset
-    always @(posedge clk) begin
+    always @(clk) begin
         #1;
         if (rst_n && ($isunknown(trim) || $isunknown(done))) unknown_outputs++;
     end
@@ -56,14 +62,17 @@ module tb_hoimux_cal;
         end
     endtask
 
-    task automatic run_case(input real target, input int flip);
+    task automatic run_case(input real target, input int flip, input real window = 0.0);
         real clamped;
-        int  low, high, done_edge, final_code;
+        real reach;
+        int  done_edge, final_code;
         bit  held;
 
         null_code = target;
+        flips = 0;
         flip_at = flip;
-        $display("null %0.2f, wrong decision %0d", target, flip);
+        flip_window = window;
+        $display("null %0.2f, wrong decision %0d within %0.1f", target, flip, window);
 
         // Assert reset away from the clock edges
         @(negedge clk);
@@ -73,27 +82,31 @@ module tb_hoimux_cal;
         repeat (3) @(posedge clk);
         #400 rst_n = 1'b1;
 
-        // Wait for done, counting the edges after release
+        // Wait for done, counting the falling edges after release
         done_edge = -1;
         repeat (14) begin
-            @(posedge clk);
+            @(negedge clk);
             #10;
             if (done === 1'b1 && done_edge < 0) done_edge = edges;
         end
-        check("done at edge 10", done_edge == 10);
+        check("done at falling edge 11", done_edge == 11);
 
         // Compare the final code with the null
+        // The last two steps are one code each way, so the final code lies within one code of the
+        // null and may be either neighbour of an integer null. No step follows the last decision,
+        // so a wrong one adds its window to that code.
         clamped = target < 0.0 ? 0.0 : (target > 63.0 ? 63.0 : target);
-        low = $floor(clamped);
-        high = $ceil(clamped);
+        reach = flip == 8 ? 1.0 + window : 1.0;
         final_code = trim;
-        check($sformatf("final code %0d within %0d..%0d", final_code, low, high), final_code >= low && final_code <= high);
+        if (flip > 0) check("one decision inverted", flips == 1);
+        check($sformatf("final code %0d within %0.1f of %0.2f", final_code, reach, clamped),
+              real'(final_code) >= clamped - reach && real'(final_code) <= clamped + reach);
 
-        // Hold the code once done
+        // Hold the code once done, whatever the comparator decides
         held = 1'b1;
         repeat (6) begin
-            @(posedge clk);
-            #10;
+            @(negedge clk);
+            #400;
             if (trim !== final_code[5:0] || done !== 1'b1) held = 1'b0;
         end
         check("code held", held);
@@ -117,14 +130,26 @@ module tb_hoimux_cal;
         run_case(63.4, -10);
         run_case(70.0, -10);
 
-        // One wrong early decision within two codes of the null
-        run_case(31.5, 1);
-        run_case(47.7, 1);
-        run_case(14.2, 2);
-        run_case(23.6, 2);
-        run_case(35.1, 3);
-        run_case(9.6, 3);
-        run_case(56.4, 2);
+        // One wrong decision at each step, within the error that the later steps recover
+        // The windows are 10, 8, 5, 4, 3, 1 and 1 codes for decisions 1 to 7. Each null is placed
+        // so that the decision is taken inside its window, on either side of the null.
+        run_case(31.5, 1, 10.0);
+        run_case(38.0, 1, 10.0);
+        run_case(25.0, 1, 10.0);
+        run_case(47.7, 2, 8.0);
+        run_case(20.2, 2, 8.0);
+        run_case(44.6, 3, 5.0);
+        run_case(14.2, 3, 5.0);
+        run_case(36.6, 4, 4.0);
+        run_case(9.6, 4, 4.0);
+        run_case(56.4, 5, 3.0);
+        run_case(23.6, 5, 3.0);
+        run_case(40.4, 6, 1.0);
+        run_case(27.5, 6, 1.0);
+        run_case(50.3, 7, 1.0);
+        run_case(6.7, 7, 1.0);
+        run_case(33.2, 8, 1.0);
+        run_case(58.9, 8, 1.0);
 
         // Every integer null
         for (int n = 0; n < 64; n++) run_case(real'(n) + 0.5, -10);

@@ -1,10 +1,19 @@
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from hoimux import logic
 from hoimux.waveform import WaveformError
 
-print("logic timing tests: clock-to-trim latency and codes")
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
+print("logic timing tests: clock-to-trim latency, codes and the logic testbench's parameter set")
 
 STEP = 1e-12
 
@@ -49,3 +58,32 @@ def test_code_of_a_bit_in_transition_fails():
     time = np.arange(0, 1e-9, STEP)
     with pytest.raises(WaveformError):
         logic.code_at(time, [np.full_like(time, 0.6)], 0.6, 0.5e-9)
+
+
+def loop_parameter_names():
+    """Names that the model's calibration loop sets, in the order of its set_parameter task."""
+    source = (ROOT / "model" / "hoimux_model.sv").read_text()
+    loop = source[source.index("module hoimux_cal_loop"):]
+    loop = loop[:loop.index("endmodule")]
+    names = re.findall(r'^\s*"(\w+)":\s*begin index = (\d+);', loop, re.MULTILINE)
+    count = int(re.search(r"localparam int PARAMETER_COUNT = (\d+);", loop).group(1))
+    assert [int(index) for _, index in names] == list(range(count))
+    return [name for name, _ in names]
+
+
+def test_logic_parameters_name_every_loop_parameter_once():
+    lines = (ROOT / "tests" / "cases" / "logic_parameters.txt").read_text().splitlines()
+    names = [line.split()[0] for line in lines]
+    for line in lines:
+        assert len(line.split()) == 2
+        float(line.split()[1])
+    assert sorted(names) == sorted(loop_parameter_names())
+
+
+def test_logic_parameters_take_the_slow_corners_logic_delays():
+    values = dict(line.split() for line in (ROOT / "tests" / "cases" / "logic_parameters.txt").read_text().splitlines())
+    clock_to_trim, cmp_to_trim = model.LOGIC_DELAYS["slow"]
+    assert float(values["clock_to_trim_s"]) == pytest.approx(clock_to_trim, rel=1e-3)
+    assert float(values["cmp_to_trim_s"]) == pytest.approx(cmp_to_trim, rel=1e-3)
+    assert 0 < float(values["decision_large_s"]) <= float(values["decision_delay_s"])
+    assert float(values["decision_log_s"]) > 0

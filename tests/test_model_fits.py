@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model  # noqa: E402
 
-print("model fit tests: odd transfer, poles, comparator sense and printed figures")
+print("model fit tests: odd transfer, poles, comparator sense, decision time, logic delays and printed figures")
 
 HZ = np.geomspace(1e8, 40e9, 120)
 
@@ -72,8 +72,9 @@ def test_comparator_sense_refuses_a_search_that_never_switched():
 
 
 def test_printed_figure_and_its_failures():
-    log = "offset_pct = -0.0047\ndecision_ps = 419.7\nbroken = abc\n"
-    assert model.printed(log, "decision_ps", "detector") == pytest.approx(419.7)
+    log = "offset_pct = -0.0047\ntrip_rising_uv = -33.2\nbroken = abc\n"
+    assert model.printed(log, "offset_pct", "detector") == pytest.approx(-0.0047)
+    assert model.printed(log, "trip_rising_uv", "decision") == pytest.approx(-33.2)
     with pytest.raises(model.ModelError):
         model.printed(log, "sa_gate_max_v", "detector")
     with pytest.raises(model.ModelError):
@@ -95,3 +96,54 @@ def test_table_refuses_missing_and_short_files(tmp_path):
 def test_circular_mean_across_the_period_end():
     assert model.circular_mean([49e-12, 1e-12], 50e-12) in (pytest.approx(0.0, abs=1e-15), pytest.approx(50e-12, abs=1e-15))
     assert model.circular_mean([10e-12, 12e-12], 50e-12) == pytest.approx(11e-12, abs=1e-15)
+
+
+DECISION_LOG = """bisection rising, step 1: voff 0 V, o1 - o2 0.4 V
+decision_large_ps = 473.966
+decision_large_mid_ps = 334.439
+decision_half_step_ps = 633.13
+decision_half_step_mid_ps = 499.366
+decision_near_null_ps = 765.919
+decision_near_null_mid_ps = 633.281
+decision_large_late_mid_ps = 402.912
+decision_half_step_late_mid_ps = 565.201
+decision_near_null_lost = 0
+decision_near_null_late_mid_ps = 700.713
+"""
+
+
+def test_decision_time_from_the_three_inputs():
+    fitted = model.decision_time(DECISION_LOG)
+    print(f"decision {fitted['decision_delay_s'] * 1e12:.1f} ps, {fitted['decision_log_s'] * 1e12:.2f} ps per e-fold")
+    assert fitted["decision_delay_s"] == pytest.approx(565.201e-12)
+    assert fitted["decision_large_s"] == pytest.approx(402.912e-12)
+    # A tenth of the input costs ln(10) slopes, taken in the earlier direction
+    assert fitted["decision_log_s"] * np.log(10) == pytest.approx((633.281 - 499.366) * 1e-12)
+
+
+def test_decision_time_refuses_failed_or_disordered_figures():
+    with pytest.raises(model.ModelError):
+        model.decision_time(DECISION_LOG.replace("decision_near_null_late_mid_ps = 700.713",
+                                                 "decision_near_null_late_mid_ps = failed"))
+    with pytest.raises(model.ModelError):
+        model.decision_time(DECISION_LOG.replace("decision_near_null_late_mid_ps = 700.713\n", ""))
+    with pytest.raises(model.ModelError):
+        model.decision_time(DECISION_LOG.replace("700.713", "500.0"))
+    with pytest.raises(model.ModelError):
+        model.decision_time(DECISION_LOG.replace("402.912", "600.0"))
+    with pytest.raises(model.ModelError):
+        model.decision_time(DECISION_LOG.replace("633.281", "450.0"))
+
+
+def test_missing_decision_deck_stops_the_model():
+    with pytest.raises(model.ModelError, match="decision"):
+        model.decision_deck_missing()
+
+
+def test_logic_delays_by_corner():
+    assert model.logic_delays(1.14) == model.LOGIC_DELAYS["slow"] == (1.15e-9, 0.45e-9)
+    assert model.logic_delays(1.20) == model.LOGIC_DELAYS["typical"] == (0.75e-9, 0.30e-9)
+    # The analog fast corner takes the typical corner's delays
+    assert model.logic_delays(1.26) == model.LOGIC_DELAYS["typical"]
+    for clock_to_trim, cmp_to_trim in model.LOGIC_DELAYS.values():
+        assert 0 < cmp_to_trim < clock_to_trim < 1.6e-9

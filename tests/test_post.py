@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hoimux import spectrum
 from synthetic import codes, interleaved
 
 print("post-processing tests: figures of the whole and image benches")
@@ -13,15 +14,15 @@ print("post-processing tests: figures of the whole and image benches")
 POST = Path(__file__).resolve().parent.parent / "benches" / "post.py"
 
 
-def write_run(folder, bench, tone_bin, duty, swing_v):
+def write_run(folder, bench, tone_bin, duty, swing_v, delay=0.0):
     samples = codes(tone_bin) * swing_v / 2
-    time, output, clock = interleaved(samples, duty=duty, start=50e-12, repeats=10, step=0.25e-12)
+    time, output, clock = interleaved(samples, duty=duty, start=50e-12, repeats=10, delay=delay, step=0.25e-12)
     with open(folder / f"{bench}.txt", "w") as handle:
         handle.write(" time v(outp) v(outn) v(xdut.clk_selp) v(xdut.clk_seln) v(vcc) i(vvcc) v(vdd) i(vvdd)"
                      " v(cal_clk) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)\n")
-        # Calibration clock at 625 MHz, and code 100000 moving to 010110 with 0.12 ns latency at 10.12 ns
+        # Calibration clock at 625 MHz, and code 100000 moving to 010110 0.12 ns after the falling edge at 9.2 ns
         cal_clock = np.where((time - 0.4e-9) % 1.6e-9 < 0.8e-9, 1.2, 0.0)
-        moved = time > 10.12e-9
+        moved = time > 9.32e-9
         bits = [np.where(moved, 0.0, 1.2), np.where(moved, 1.2, 0.0), np.zeros_like(time),
                 np.where(moved, 1.2, 0.0), np.where(moved, 1.2, 0.0), np.zeros_like(time)]
         done = np.where(time > 20e-9, 1.2, 0.0)
@@ -80,6 +81,35 @@ def test_image_figures(tmp_path):
     assert figures["duty_residual_pct"] == pytest.approx(0.3, abs=0.01)
     assert figures["image_rejection_db"] == pytest.approx(44.9, abs=1.0)
     assert figures["cal_settle_ns"] == pytest.approx(1.6, abs=0.05)
+
+
+def test_image_ratio_at_the_fixed_delay(tmp_path):
+    # An output that lags the clock by the fixed delay puts the slot grid exactly on the samples
+    error = 0.003
+    write_run(tmp_path, "image", 47, 0.5 + error, 0.5, delay=6e-12)
+    code, figures, _ = run(tmp_path, "image")
+    print(figures)
+    assert code == 0
+    assert figures["image_ratio_delay_ps"] == 6
+    samples = codes(47)
+    samples[1::2] = (1 - 2 * error) * samples[1::2] + 2 * error * samples[0::2]
+    expected = 100 * spectrum.image_ratio(samples, 47, 17)
+    for suffix in ("", "_uncal"):
+        ratio = complex(figures[f"image_ratio{suffix}_re_pct"], figures[f"image_ratio{suffix}_im_pct"])
+        assert ratio == pytest.approx(expected, abs=0.01)
+    magnitude = np.hypot(figures["image_ratio_re_pct"], figures["image_ratio_im_pct"])
+    assert -20 * np.log10(magnitude / 100) == pytest.approx(figures["image_rejection_db"], abs=0.2)
+
+
+def test_image_ratio_turns_over_with_the_duty(tmp_path):
+    long_high, short_high = tmp_path / "long", tmp_path / "short"
+    long_high.mkdir()
+    short_high.mkdir()
+    write_run(long_high, "image", 47, 0.505, 0.5, delay=6e-12)
+    write_run(short_high, "image", 47, 0.495, 0.5, delay=6e-12)
+    _, long_figures, _ = run(long_high, "image")
+    _, short_figures, _ = run(short_high, "image")
+    assert long_figures["image_ratio_re_pct"] * short_figures["image_ratio_re_pct"] < 0
 
 
 def test_missing_waveform_fails(tmp_path):

@@ -2,22 +2,22 @@ Calibration logic timing
 ========================
 
 The calibration logic ``hoimux_cal`` goes through the kit's OpenROAD flow by ``flow/flow.sh`` (the
-``flow`` testbench). The block routes with no violation, and its hold slack is positive at both
-Liberty corners, but its setup slack is negative at both, so the search cannot make one decision in
-each 1.6 ns period of ``cal_clk`` with real cells.
+``flow`` testbench). With the first calibration timing the block routed with no violation, but its
+setup slack was negative at both Liberty corners, so the search could not make one decision in each
+1.6 ns period of ``cal_clk`` with real cells. The re-timed loop below meets both corners.
 
-Constraints
------------
+Constraints of the first timing
+-------------------------------
 
-The constraints are those of design-review case S1 and are kept as written. ``cmp`` arrives 0.6 ns at
+The constraints were those of design-review case S1 and were kept as written. ``cmp`` arrives 0.6 ns at
 most and 0.3 ns at least after the falling edge of ``cal_clk`` (the comparator's decision time at the
 slow and fast corners in the ``detector`` testbench, to 0.85 ``vdd``), and ``trim`` and ``done`` must
 reach the pins 0.15 ns after the rising edge. The port delays count from the ``clk`` port, because
 the comparator and the trim DAC run on the bench clock ahead of the block's clock tree. Every cell and
 net is derated by 5%, and each Liberty corner is timed in its own session.
 
-Attempts
---------
+Attempts on the first timing
+----------------------------
 
 Every attempt below kept the constraints and the derate, and kept the cycle behaviour of the search:
 the Icarus testbench of ``hoimux_cal`` passes its 326 cases, and Yosys proved each restructured
@@ -65,7 +65,7 @@ version equivalent to the first one by induction. Figures are at the slow Libert
      - 0.613 / 0.271 ns
      - -0.372 / -0.011 ns
 
-The last version is the one in ``rtl/hoimux_cal.sv``. It routes with 236 cells and 27 registers, no
+The last version of the first timing routed with 236 cells and 27 registers, no
 routing, antenna or open-net violation, and a hold slack of +0.136 ns (fast) and +0.325 ns (slow). At
 the typical Liberty corner (1.2 V, 25 C) the clock-to-trim latency is 0.397 ns.
 
@@ -130,25 +130,102 @@ latencies: at the slow corner 685 of 1000 trials end more than 0.6% of duty off 
 typical corner 11 (worst 0.69%), and at the fast corner none (worst 0.39%). Every trial settles
 within 15.2 ns.
 
-Status and next step
---------------------
+Re-timed loop
+-------------
 
-The rows ``flow_violations`` and ``flow_hold_slack`` are met. ``flow_setup_slack`` is not: its best
-figure is -0.579 ns, after six attempts, and it stays in ``signoff/pending``. Its cause is the plan's
-per-cycle timing, not the block's implementation, so the next step is a change of the calibration
-timing, reviewed like any change of the plan. The options worked through so far:
+The fix was a change of the plan's calibration timing (section "Detector and calibration timing" of
+the architecture, and cases X1 to X6 and Y1 to Y4 of the design review). Every register now loads on
+the falling edge of ``cal_clk``, the comparator's own edge, and ``cmp`` reaches the trim pins through
+one select between two codes prepared at that edge. The steps became 10 or 11, 7, 5, 3, 2, 2, 1 and 1
+codes in eight decisions. The constraints changed with the loop: ``cmp`` crosses ``vdd``/2 0.67 ns at
+most and 0.21 ns at least after the falling edge (``decision`` testbench, 100 fF on ``cmp``), and the
+trim pins must hold the new code 1.25 ns after the edge, which leaves the filter the 0.24 ns that the
+search needs at the slow corner plus 0.1 ns.
 
-- A decision every two cycles gives the filter about 1 ns and the ``cmp`` path a full period, but
-  seven decisions then take 27 ns, over the specification's 20 ns.
-- A comparator that hands the logic a dual-rail decision, with the code register loaded by the
-  decision itself rather than by the clock, removes the wait for the rising edge, but needs a
-  self-timed capture that the flow and the cosimulation must both cover.
-- Candidate codes registered ahead and selected at the trim drivers by the comparator's latched
-  output, as the design review proposes (W1), leave only the comparator and the path from ``cmp``
-  through the select to the pins in the loop. The registers then load on the falling edge, when the
-  comparator fires and before its decision changes, and need the four codes two decisions ahead so
-  that ``cmp`` only selects. At the slow Liberty corner the path from ``cmp`` to the pins is about
-  0.6 ns (input buffer, select and output), so the filter would get about 0.4 ns after a 0.6 ns
-  decision, against 0.65 ns planned, and the candidate registers change the select's inputs while
-  ``cmp`` still holds the previous decision, which shows as a short wrong code at the trim DAC. This
-  estimate comes from the Liberty delays quoted above, not from a routed block.
+Each attempt below was one run of ``flow/flow.sh`` and kept the constraints of its time, the 5%
+derate and the behaviour of the search (``make rtl-test`` passed its 383 checks after every change).
+Figures are the worst setup slack at the slow Liberty corner and the delays to the pins at that
+corner, from the falling edge and from ``cmp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst setup slack
+     - Edge to pins / ``cmp`` to pins
+   * - 7
+     - Falling-edge registers, eight sums a period ahead of a code register, select at the pins
+     - -0.750 ns (code register through the adder)
+     - 1.47 / 0.87 ns
+   * - 8
+     - ``cmp`` drives its loads without a buffer tree, the code register takes the pins' code
+     - -0.418 ns (adder)
+     - 1.35 / 0.52 ns
+   * - 9
+     - The select holds its own copies of the two codes, and the sums start from them
+     - -0.194 ns (adder)
+     - 1.06 / 0.36 ns
+   * - 10
+     - Synthesis aimed at 500 ps and repair at 0.1 ns of margin
+     - -0.154 ns (adder)
+     -
+   * - 11
+     - Each adder split into halves with the upper half prepared for both carries
+     - -0.768 ns (synthesis rebuilt the adder deeper)
+     -
+   * - 12
+     - Two banks of up and down, each holding its sums for two periods
+     - -0.328 ns (select by bank through a buffer tree)
+     - 1.09 / 0.35 ns
+   * - 13
+     - Copies of the bank and previous-decision registers
+     - global routing congested at 60% density
+     -
+   * - 14
+     - Placement density 45%
+     - -1.354 ns (synthesis shared the adders behind the previous decision)
+     - 1.10 / 0.59 ns
+   * - 15
+     - The adders of each bank kept in a module of their own
+     - -0.112 ns (``done`` through the load enable)
+     - 1.02 / 0.46 ns
+   * - 16
+     - Loading without ``done``, ``cmp`` buffered once for the search
+     - -0.476 ns (synthesis put ``cmp`` ahead of the other selects)
+     - 1.10 / 0.39 ns
+   * - 17
+     - The select by ``cmp`` kept in a module of its own, so that it comes last
+     - -0.133 ns (previous decision through a buffer tree)
+     - 1.08 / 0.42 ns
+   * - 18
+     - Four copies of the bank and previous-decision registers
+     - -0.038 ns (bank through the load enable)
+     - 1.07 / 0.41 ns
+   * - 19
+     - The synchronised release resets the search instead of enabling it
+     - -0.045 ns (bank into the bank registers)
+     - 1.03 / 0.41 ns
+   * - 20
+     - Each bank selects its own candidates for itself
+     - -0.130 ns (previous decision through three buffers)
+     - 1.03 / 0.46 ns
+   * - 21
+     - The copies of the bank and the previous decision as modules of their own, which synthesis
+       cannot merge, and repair at 0.2 ns of margin
+     - +0.055 ns
+     - 1.04 / 0.42 ns
+
+Status
+------
+
+Attempt 21 is the logic in ``rtl/hoimux_cal.sv`` and ``rtl/hoimux_cal_search.sv``. It routes with 1130
+cells and 85 registers and no routing, antenna or open-net violation. Its worst setup slack is
++0.055 ns at the slow Liberty corner and +0.384 ns at the fast one, and its worst hold slack +0.133 ns
+(fast), so the rows ``flow_setup_slack`` and ``flow_hold_slack`` are met. From the falling edge the
+candidates reach the pins after 1.04, 0.67 and 0.46 ns and ``cmp`` after 0.42, 0.28 and 0.20 ns at the
+slow, typical and fast Liberty corners, and the routed load on ``cmp`` is 51 fF. The whole-circuit
+testbenches apply 1.15 and 0.45 ns at the slow corner and 0.75 and 0.30 ns at the typical and
+analog fast corners, and the rows ``routed_*`` hold the flow to them. The slack at the slow corner
+depends on how synthesis and placement treat the copies of the registers that select the
+candidates, and moved by about 0.1 ns between runs that changed only the flow's settings.

@@ -12,9 +12,11 @@ def edges(time, values, threshold):
     return np.sort(np.concatenate((rising, falling)))
 
 
-def clock_to_output_ns(time, clock, outputs, threshold, after=0.0):
-    """Largest delay from a rising clock edge to an output edge that follows it, in ns."""
-    clock_rising, _ = duty.crossings(time, np.asarray(clock) - threshold, hysteresis=0.1 * threshold)
+def clock_to_output_ns(time, clock, outputs, threshold, after=0.0, falling=False):
+    """Largest delay from a clock edge (rising, or falling if asked) to an output edge that follows it, in ns."""
+    clock_rising, clock_falling = duty.crossings(time, np.asarray(clock) - threshold, hysteresis=0.1 * threshold)
+    if falling:
+        clock_rising = clock_falling
     worst = None
     for values in outputs:
         for edge in edges(time, values, threshold):

@@ -99,3 +99,17 @@ def best_delay(time, values, origin, start, tone_bin, delays=np.arange(25) * 1e-
         if best is None or sinad > best[1]:
             best = (float(delay), sinad, samples)
     return best
+
+
+def locked_samples(time, values, origin, start, delay, slot=SLOT, period=CLOCK_PERIOD):
+    """Slot samples from the first rising clock crossing at or after `start`, shifted by `delay`.
+
+    The grid opens on a whole clock period, so the even slots always hold the
+    clock's high half. The grid of best_delay opens on a whole slot and may
+    start half a period earlier, which swaps even and odd slots and turns the
+    image ratio by 180 degrees.
+    """
+    if not 0 <= delay < period:
+        raise WaveformError(f"output delay {delay * 1e12:.1f} ps is outside one clock period")
+    first = origin + np.ceil((start - origin) / period) * period
+    return slot_means(time, values, first + delay, slot=slot)
