@@ -35,7 +35,7 @@ def verdict(values):
 
 
 def main():
-    if len(sys.argv) < 5 or len(sys.argv) % 2 == 1:
+    if len(sys.argv) < 5 or len(sys.argv) % 2 == 0:
         sys.exit("usage: offsets.py CORNER NETLIST OFFSET_MV FOLDER [OFFSET_MV FOLDER ...]")
     corner, netlist = sys.argv[1], sys.argv[2]
     runs = [(float(sys.argv[i]), Path(sys.argv[i + 1])) for i in range(3, len(sys.argv), 2)]

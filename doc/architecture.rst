@@ -430,7 +430,13 @@ An image of 1.88% is 34.5 dB below the tone, so at 3 sigma this budget holds the
 in place of the typical one, the sum is 2.00%, 34.0 dB. The image row itself is judged on the nominal circuit at every
 corner, where it holds with a wide margin, and the budget is a design target over mismatch. ``make
 mismatch`` runs the whole circuit over 20 fixed-seed samples at each of +15 and -15 mV and records
-the trimmed and untrimmed image of every sample in ``doc/mismatch.rst``.
+the trimmed and untrimmed image of every sample in ``doc/mismatch.rst``, split by projecting each
+sample's complex image onto its own duty vector at one fixed output delay. In that record a duty
+error shows at 3.5 to 4.9% of the tone per 1% of duty, and the error that the detector cannot see is
+about three times the budget's quad-pair term, so the budget's 34.5 dB is not reached over
+mismatch (31.4 and 32.9 dB at mean plus 3 sigma, note on the image over mismatch). With a whole
+trim step (the search's final error at most) in place of the measured nominal residual in the duty
+term, the budget itself gives about 33.7 dB.
 
 The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock offset stays inside the
 trim range: the crossing null lies between codes 3.0 and 60.5 at mean +/- 3 sigma at the typical

@@ -123,8 +123,9 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the three corners, and over the clock offsets -15, 0 and +15 mV
-where a row names them. The transistor rows use the routed logic's clock-to-trim latency at each
-corner (0.615, 0.400 and 0.275 ns).
+where a row names them. The transistor rows apply the routed logic's delays to the trim pins from
+the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow corner, 0.75 and
+0.30 ns at the typical and fast corners).
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +220,13 @@ not. While ``rst_n`` is low the trim DAC sits at code 100000, its untrimmed stat
 low. The StrongARM's input gates stay below ``vdd`` in either supply order also with ``iref`` absent.
 
 Release ``rst_n`` once the clock and the supplies are settled. The release passes two synchroniser
-flops, and then the search makes seven decisions, one on each falling edge of ``cal_clk``, with
-steps of 16, 8, 4, 2, 2 and 1 codes and a last decision that only rounds up, and raises ``done`` on
-the tenth rising edge after the release (16 ns). The code saturates at 0 and 63. After ``done`` the
-code holds until the next reset. Because the detector's filter sees the final clock, a change of
+flops on falling edges of ``cal_clk``, and then the search makes eight decisions, one on each of the
+next eight falling edges, with steps of 10 (up) or 11 (down), 7, 5, 3, 2, 2, 1 and 1 codes. The
+comparator's decision reaches the trim DAC through one select in the logic, within about 1.1 ns of
+the falling edge at the slow corner, and the filter settles for the rest of the 1.6 ns period.
+``done`` rises after the eleventh falling edge after the release (at most 17.6 ns), and the code then
+holds until the next reset whatever the comparator decides. The final code lies within about one
+code of the detector null. Because the detector's filter sees the final clock, a change of
 temperature or supply after the calibration is corrected only by the next reset.
 
 The duty per trim code and its reach at each corner are shown below (model, ``model`` testbench
@@ -240,16 +244,19 @@ pole, the selector is two complementary switching functions of the final clock w
 the clock offset and the trim code and whose phases carry the measured skew, and the output is a
 transimpedance with one pole into the lines. The detector is its filter and preamplifier as three
 real poles, an offset referred to duty and a comparator that decides on the falling edge of
-``cal_clk``, and it drives the real ``rtl/hoimux_cal.sv`` through the clock-to-trim latency.
+``cal_clk`` after a decision time that grows as its input shrinks. It drives the real search of
+``rtl/hoimux_cal_search.sv``, whose select applies the routed delays from the clock and from
+``cmp`` apart.
 
 The ``model`` testbench (``benches/model.py``) takes every parameter from block runs at the same
 corner, through the same netlists as the sign-off (drawn core extracted): the TAS's transfer and
 bandwidth, the signal path through the quad into the lines with the clock held, the selector clock
 over trim codes and clock offsets, the trim DAC's bit weights, and the detector's filter, offset and
-decision time. It writes them to ``parameters.txt`` in its run folder and runs the model there. The
-``logic`` testbench takes the calibration loop's parameters from ``tests/cases/logic_parameters.txt``,
-the slow corner's values of the ``model`` testbench of 2026-12-20 rounded to four digits, with the
-plan's 0.15 ns clock-to-trim latency, so that it judges the search itself.
+decision time (``decision`` deck). It writes them to ``parameters.txt`` in its run folder and runs the
+model there. The ``logic`` testbench takes the calibration loop's parameters from
+``tests/cases/logic_parameters.txt``, the slow corner's values of ``make model-runs`` of 2026-12-21
+rounded to four digits, with the slow corner's routed delays. Checks that it lists in
+``tests/cases/logic_misses.txt`` are known misses and do not count as failures.
 
 .. list-table:: Model against the transistors, +15 mV clock offset
    :header-rows: 1

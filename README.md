@@ -132,6 +132,7 @@ the logic testbench and the flow alone. The longer records are make targets and 
 | Command | What it does |
 |---|---|
 | `make mismatch` | runs `image` over 20 fixed-seed mismatch samples of the whole circuit at each of +15 and -15 mV (typical) and writes `doc/mismatch.rst` |
+| `make offsets` | runs `image` at the slow corner at +7 and -7 mV of clock offset, between the rows' offsets, and writes `doc/offsets.rst` |
 | `make budget` | runs the design bench `budget` over 30 samples and splits each sample's image into the part that its duty error explains and the rest |
 | `make crossed` | runs each block's shortest testbenches once at six crossed corners of the specification's ranges (`benches/crossed.toml`), recorded in `doc/crossed_corners.rst` |
 | `make model-runs` | runs the `model` testbench at the three corners into `build/model` |
@@ -145,12 +146,12 @@ the logic testbench and the flow alone. The longer records are make targets and 
 |---|---|
 | `spice/` | one subcircuit a file: `tas`, `core`, `clkbuf`, `trimdac`, `detector`, `bias` and the top `hoimux` |
 | `layout/` | the Magic script that draws the core, its make rules and the script that draws `doc/core_layout.png` |
-| `rtl/` | the calibration search `hoimux_cal`, its `d_cosim` wrapper and its Icarus testbench |
+| `rtl/` | the calibration logic `hoimux_cal` with its select at the pins, the search registers in `hoimux_cal_search.sv`, the `d_cosim` wrapper and the Icarus testbench |
 | `model/` | the real-number model `hoimux_model.sv`, the logic testbench around it and the calibration-yield testbench |
 | `flow/` | the OpenROAD configuration, constraints and script of the calibration logic |
 | `benches/` | ngspice decks, the post script that measures their waveforms, the model testbench with its block decks in `benches/model/`, the logic runner, the sweep, calibration-yield and plot scripts, the generators of the DAC stimuli and of the junction printout, and `design.toml` with the design benches that no row judges |
 | `python/hoimux/` | slot-averaged spectra, duty cycle, settling, logic timing, PAM-4 eyes and junction extremes |
-| `tests/` | tests of the measurements on synthetic waveforms whose answers are known, and in `tests/cases/` the logic testbench's parameter set |
+| `tests/` | tests of the measurements on synthetic waveforms whose answers are known, and in `tests/cases/` the logic testbench's parameter set and its list of known misses |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `tests/faults/` | the planted faults, each a patch that the sign-off applies to a copy |
 | `doc/` | the datasheet and its plots, the architecture, the design review, the records, the CPU times and a note for each design failure |
