@@ -96,16 +96,20 @@ def table(offset_mv, rows, netlist):
              "   * - Sample", "     - Image, dB", "     - Untrimmed image, dB", "     - Residual duty, %",
              "     - Untrimmed duty, %", "     - Trim code", "     - Settled, ns", "     - Image target"]
     for number, values in rows:
-        verdict = "met" if values["image_rejection_db"] >= TARGET_DB else "missed"
-        lines += [f"   * - {number}",
-                  f"     - {values['image_rejection_db']:.1f}",
-                  f"     - {values['image_rejection_uncal_db']:.1f}",
-                  f"     - {values['duty_signed_pct']:+.3f}",
-                  f"     - {values['duty_uncal_signed_pct']:+.3f}",
-                  f"     - {values['trim_code']:.0f}",
-                  f"     - {values['cal_settle_ns']:.1f}",
-                  f"     - {verdict}"]
+        lines += run_row(number, values, "met" if values["image_rejection_db"] >= TARGET_DB else "missed")
     return lines
+
+
+def run_row(label, values, verdict):
+    """One run's figures as a row of a list table."""
+    return [f"   * - {label}",
+            f"     - {values['image_rejection_db']:.1f}",
+            f"     - {values['image_rejection_uncal_db']:.1f}",
+            f"     - {values['duty_signed_pct']:+.3f}",
+            f"     - {values['duty_uncal_signed_pct']:+.3f}",
+            f"     - {values['trim_code']:.0f}",
+            f"     - {values['cal_settle_ns']:.1f}",
+            f"     - {verdict}"]
 
 
 def split_table(offset_mv, rows, netlist, delay_ps):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mismatch import read_sample  # noqa: E402
+from mismatch import read_sample, run_row  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 IMAGE_MIN_DB = 34.0
@@ -58,14 +58,7 @@ def main():
             "   * - Clock offset", "     - Image, dB", "     - Untrimmed image, dB", "     - Residual duty, %",
             "     - Untrimmed duty, %", "     - Trim code", "     - Settled, ns", "     - Limits"]
     for offset_mv, values in rows:
-        text += [f"   * - {offset_mv:+.0f} mV",
-                 f"     - {values['image_rejection_db']:.1f}",
-                 f"     - {values['image_rejection_uncal_db']:.1f}",
-                 f"     - {values['duty_signed_pct']:+.3f}",
-                 f"     - {values['duty_uncal_signed_pct']:+.3f}",
-                 f"     - {values['trim_code']:.0f}",
-                 f"     - {values['cal_settle_ns']:.1f}",
-                 f"     - {verdict(values)}"]
+        text += run_row(f"{offset_mv:+.0f} mV", values, verdict(values))
     output = ROOT / "doc" / "offsets.rst"
     output.write_text("\n".join(text) + "\n")
     print(f"offsets: wrote {output.relative_to(ROOT)}", file=sys.stderr)
