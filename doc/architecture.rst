@@ -169,9 +169,9 @@ every corner.
    * - any npn13G2
      - base-collector forward bias at most 0.4 V
    * - sg13_lv gates
-     - at most ``vdd``, also during the supply ramp and with ``iref`` absent. The StrongARM outputs
-       exceed it by about 0.3 mV for a few picoseconds, far inside the kit's 1.65 V rating of the
-       thin gate oxide.
+     - at most ``vdd``, also during the supply ramp and with ``iref`` absent. ``detstart`` shows a
+       gate up to 34 mV above it, far inside the kit's 1.65 V rating of the thin gate oxide, which
+       the note on the overshoot of sg13_lv gates keeps open until it is traced.
 
 The final clock's high level is lowered at the fast corner only, by a common-mode current into the
 stage-3 loads, set by the difference between ``vcc`` and a replica of the TAS stack (three VBE plus
@@ -294,19 +294,19 @@ faster than the part at 85 C.
      - 0.28
      - ``flow``, routed
    * - falling edge to the candidates at the pins
-     - 1.07
-     - 0.70
-     - 0.70
+     - 1.04
+     - 0.67
+     - 0.67
      - ``flow``, routed
    * - latest code at the pins
      - 1.08
      - 0.75
-     - 0.70
+     - 0.67
      -
    * - left for the trim DAC and the filter
      - 0.52
      - 0.85
-     - 0.90
+     - 0.93
      -
    * - needed by the search, plus 0.1 ns
      - 0.34
@@ -332,9 +332,11 @@ the values that the whole-circuit testbenches apply (1.15 and 0.45 ns at the slo
 
 At the slow corner a decision 1/20 of a trim step from the trip point in one direction is not made
 before the comparator is reset at the rising edge of ``cal_clk``, and ``cmp`` then keeps the previous
-decision (``decision`` testbench, which counts such lost decisions). That acts as a hysteresis of less
-than a tenth of a step, which the search's redundancy covers, and the registers take ``cmp`` one
-period after the comparator fires, so a decision is never taken half made.
+decision (``decision`` testbench, which counts such lost decisions). A tenth of a step was lost in the
+same direction in a trial run, and half a step was not. That acts as a hysteresis of less than half a
+step in one direction, inside the final code's one-code error. The registers take ``cmp`` one period
+after the comparator fires, which leaves a runt that the reset leaves in the output latch 0.8 ns to
+resolve before they take it.
 
 The real-number model (``model/hoimux_model.sv``) has the same structure: the two TAS as gain with
 odd-order terms and one pole, the selector as two complementary switching functions whose duty follows

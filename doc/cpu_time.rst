@@ -30,6 +30,11 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
      - about 12.6 s
      - 19 min
      - 34 min
+   * - ``decision``, since the re-timing
+     - 3
+     - about 35 s
+     - 2 min
+     - 3 min
    * - ``clocknull``, one mismatch sample
      - 90
      - about 14.5 s
@@ -81,23 +86,22 @@ with two cores was seen to take about 1.8 times as long for a whole-circuit run 
      - about 164 min
      - about 295 min
 
-The figures of the table come from runs beside other simulations (four to fifteen at a time on
-eight cores), and the ``detstart`` figure is scaled from a run of the longer testbench that it
-replaced, so the sum reads high. ``.ci/run`` in a fresh clone with an empty HOME, with nothing else
-running, took between 20 min 52 s and 24 min 8 s of wall time and between 131 and 152 min of CPU on
-this machine in two runs, eight simulations at a time. Before the model, logic and flow testbenches
-were added it took 18 min 56 s and 135 min of CPU. The CPU figure covers every run of CI, so at 1.8
-times it is about 236 to 274 minutes, over the 200 minutes that
-CI can spend at the slower speed on two cores. It is listed in ``signoff/pending`` as ``ci-time``.
+The table's single-run figures were measured on the development machine before the calibration was
+re-timed, beside other simulations, except where a row says otherwise. The re-timing changed four
+of them. The ``detector`` testbench no longer measures its decision time, which takes about 30% off
+each of its 90 runs (8.2 to 9.1 s down to 5.5 to 6.9 s for a typical sample). The new ``decision``
+testbench runs once at each corner, about 35 s each. The ``model`` testbench runs the same deck among
+its block runs, and the ``logic`` testbench takes about 1.3 to 1.9 min with its new cases. The
+``flow`` testbench routes a larger block, in 4.5 to 6.5 min of wall time on its two threads.
+
+``.ci/run`` in a fresh clone with an empty HOME, with nothing else running, took 16 min 19 s of wall
+time and 97.4 min of CPU (5796 s user and 50 s system) on this machine on 2026-12-21, eight
+simulations at a time. The CPU figure covers every run of CI, so at 1.8 times it is about 175
+minutes, inside the 200 minutes that CI can spend at the slower speed on two cores. Before the
+re-timing two runs took 131 and 152 min of CPU.
 
 The whole-circuit runs take most of it. What was done about them is recorded in the note on the
 whole-circuit run time: a shorter record, idle DACs during the calibration, ngspice's default
 tolerance with 4 ps steps, the reset released during the untrimmed record (11% fewer time points)
 and the trapezoidal rule (23% fewer time points). The detector cell lost 26 of its 105 npn13G2
-where matching does not matter, which every whole-circuit run carries too. The ``detector``
-testbench takes about half its former time with a narrower bisection and shorter transients.
-``detstart`` starts the
-second supply 150 ns after the first instead of 300 ns and ends at 300 ns instead of 500 ns, with
-the same figures within 0.2 mV at the fast corner. What is left to try is fewer, larger devices in
-the core's cascodes and dummy cascodes (they are drawn, so the layout changes too) and a cheaper
-``clockchain``.
+where matching does not matter, which every whole-circuit run carries too.

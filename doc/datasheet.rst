@@ -10,10 +10,12 @@ the clock buffer until the clock's duty cycle is 50%.
 
 Every figure in this datasheet names the run that made it and whether it comes from the real-number
 model, the schematic or the extracted layout. The transistor figures come from one ``signoff run
-signoff/hoimux.toml`` in the work tree on 2026-12-20, in which the drawn core (selector quad, output
+signoff/hoimux.toml`` in the work tree on 2026-12-21, in which the drawn core (selector quad, output
 cascodes, final clock followers and clock taps) is simulated from its extraction and every other
 block from its schematic. The model figures come from the ``model`` testbench of that run, and the
-longer records from ``make sweep`` and ``make calyield``.
+longer records from ``make calyield`` and ``make sweep``. The sweep, its two plots and the PAM-4 eye
+plot were made on 2026-12-20 with the model of the former calibration timing (seven decisions, the
+code registered on the rising edge) and were not made again for the present one.
 
 Block diagram
 -------------
@@ -139,7 +141,7 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
    * - ENOB at 937.5 MHz after calibration, +15 mV clock offset
      - 7.67 bit (fast)
      - 7.90 bit
-     - 8.00 bit (slow)
+     - 8.01 bit (slow)
      - at least 6.0 bit
      - extracted core, ``whole``
    * - ENOB at 937.5 MHz before calibration, +15 mV
@@ -149,9 +151,9 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      -
      - extracted core, ``whole``
    * - Image at 5.3125 GHz below a 14.6875 GHz tone after calibration
-     - 35.8 dB (slow, +15 mV)
-     - 39.7 dB at +15 mV
-     - 47.9 dB (fast, 0 mV)
+     - 42.8 dB (slow, +15 mV)
+     - 46.9 dB at +15 mV
+     - 48.0 dB (fast, -15 mV)
      - at least 34 dB
      - extracted core, ``image``
    * - The same before calibration
@@ -161,9 +163,9 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      -
      - extracted core, ``image``
    * - Residual duty-cycle error after calibration
-     - 0.003% (fast, 0 mV)
-     - 0.28% at +15 mV
-     - 0.36% (slow, +15 mV)
+     - 0.002% (slow, 0 mV)
+     - 0.033% at +15 mV
+     - 0.120% (typical, 0 mV)
      - at most 0.6%
      - extracted core, ``image``
    * - Detector offset, 3 sigma over 30 mismatch samples
@@ -173,9 +175,9 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      - at most 0.6%, with the residual
      - schematic, ``detector``
    * - Calibration settled after the reset release
-     - 12.0 ns (fast, +15 mV)
-     - 13.5 to 14.6 ns
-     - 15.2 ns (fast, 0 mV)
+     - 14.8 ns (slow, -15 mV)
+     - 15.5 to 18.6 ns
+     - 19.0 ns (slow, 0 mV)
      - at most 20 ns
      - extracted core, ``image``
    * - Output swing at 937.5 MHz, full scale
@@ -197,14 +199,14 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      -
      - extracted core, ``clockchain``
    * - ENOB at 18.4375 GHz after calibration, +15 mV
-     - 5.83 bit (slow)
-     - 6.18 bit
-     - 7.30 bit (fast)
+     - 7.06 bit (slow)
+     - 7.38 bit
+     - 7.38 bit (typical)
      - at least 4.5 bit (stretch)
      - model, ``model``
    * - Open 40 GBd PAM-4 eyes, +15 mV
-     - 3 of 3, smallest 27 mV (slow)
-     - 3 of 3, smallest 50 mV
+     - 3 of 3, smallest 28 mV (slow)
+     - 3 of 3, smallest 51 mV
      - 3 of 3, smallest 102 mV (fast)
      - 3 (stretch)
      - model, ``model``
@@ -266,28 +268,28 @@ rounded to four digits, with the slow corner's routed delays. Checks that it lis
      - Slow, model / transistors
      - Fast, model / transistors
    * - ENOB at 937.5 MHz after calibration
-     - 7.93 / 7.90 bit
-     - 8.16 / 8.00 bit
+     - 7.94 / 7.90 bit
+     - 8.16 / 8.01 bit
      - 7.59 / 7.67 bit
    * - ENOB at 937.5 MHz before calibration
      - 7.91 / 6.94 bit
      - 8.15 / 6.72 bit
      - 7.55 / 6.94 bit
    * - Image at 14.6875 GHz after calibration
-     - 37.7 / 39.7 dB
-     - 34.7 / 35.8 dB
-     - 51.3 / 40.0 dB
+     - 48.4 / 46.9 dB
+     - 43.5 / 42.8 dB
+     - 51.3 / 46.2 dB
    * - Image at 14.6875 GHz before calibration
      - 25.0 / 23.6 dB
      - 23.1 / 20.9 dB
      - 26.6 / 25.1 dB
    * - Final trim code
-     - 47 / 47
-     - 47 / 47
-     - 45 / 47
+     - 45 / 45
+     - 45 / 45
+     - 45 / 45
    * - Output swing at 937.5 MHz
      - 522 / 511 mVppd
-     - 484 / 478 mVppd
+     - 485 / 478 mVppd
      - 586 / 567 mVppd
 
 The model agrees with the transistors within 0.15 bit on the trimmed ENOB at 937.5 MHz, where the
@@ -296,9 +298,8 @@ before calibration and the model almost nothing. The cause was not traced. Note 
 record of the whole-circuit testbench starts 3 ns after the supply ramp, about when the trim DAC's
 bias line settles to 1 mV (4.15 ns at the typical corner, ``clockchain``), while the model starts
 from settled bias. Its untrimmed image is 1.4 to
-2.2 dB better than the transistors', and at the fast corner its search ends two codes lower, which
-makes its trimmed image there 11 dB better. Read the model's image and yield records with these
-differences in mind.
+2.2 dB better than the transistors', and its trimmed image is 0.7 to 5.1 dB better with the same
+final code. Read the model's image and yield records with these differences in mind.
 
 ENOB and image over frequency
 -----------------------------
@@ -329,21 +330,17 @@ common-centroid row and equal clock taps.
 Known limits
 ------------
 
-- The calibration logic cannot make one decision in each 1.6 ns cycle of ``cal_clk`` with the kit's
-  cells. Routed by the kit's OpenROAD flow, its worst setup slack is -0.579 ns at the slow Liberty
-  corner and -0.121 ns at the fast one, and its clock-to-trim latency is 0.613 ns (slow) and 0.271 ns
-  (fast) against the 0.15 ns that the plan assumed. With these latencies the worst trimmed residual
-  is 0.36% (slow, +15 mV) instead of 0.19%, so the residual plus the detector's 3-sigma offset reads
-  0.622% against 0.6%. Over 1000 clock and detector offsets at each corner the model ends more
-  than 0.6% of duty off in 685 trials at the slow corner (worst 1.95%) and in 11 at the typical
-  corner (worst 0.69%), and in none at the fast corner (``make calyield``). The whole-circuit runs apply the routed latency but capture
-  ``cmp`` with no setup time, so they do not show the ``cmp`` path's miss of 0.372 ns at the slow
-  corner.
+- The calibration settles 19.0 ns after the reset release at the slow corner with no clock offset,
+  against the specification's 20 ns. The last trim step falls 15.7 ns after the release, and the
+  rest is a short code glitch at the edge that raises ``done``, when the register that did not hold
+  the final code takes it while the comparator's decision may already have changed. It ends 1.4 ns
+  before the trimmed record, but the 1.6 ns average that the settling figure uses still sees it.
 - Mismatch after the trim point moves the detector's null against the crossing null by 0.215% and
   0.222% at 3 sigma at the fast corner (extracted core, ``clocknull``).
-- Over 40 whole-circuit mismatch samples at the typical corner (with the plan's 0.15 ns latency), one
-  sample's image is 33.1 dB, and the image at mean plus 3 sigma is 32.0 dB (``doc/mismatch.rst``),
-  because an error that the detector cannot see dominates. A skew trim through the same detector is
-  the planned remedy.
+- Over 40 whole-circuit mismatch samples at the typical corner, two samples' images are 32.4 and
+  33.6 dB, and the image at mean plus 3 sigma is 31.4 and 32.9 dB at +15 and -15 mV
+  (``doc/mismatch.rst``), because an error that the detector cannot see is about as large as the
+  duty error. A skew trim between the two selector phases cannot cancel it (note on the image over
+  mismatch).
 - The final followers' current is estimated from their base-emitter voltage dip rather than read,
   because the extracted core's devices carry no names in the sign-off netlist.

@@ -130,9 +130,9 @@ listed in ``signoff/pending``.
        with ``iref`` absent in either supply order (``detstart``, each corner, schematic).
      - ``detstart`` runs both supply orders with ``iref`` absent and prints ``sa_gate_margin_v``,
        held to zero or more by the project row ``detector_startup_gate``. It also prints
-       ``lv_gate_margin_v`` over every sg13_lv gate, which is about -0.3 mV, because the StrongARM
-       outputs exceed ``vdd`` for a few picoseconds; that figure gates nothing, and the note on the
-       overshoot of sg13_lv gates gives the kit's rating that covers it.
+       ``lv_gate_margin_v`` over every sg13_lv gate, which was about -0.3 mV and now reads -33 mV at
+       the typical corner for a gate not yet traced; that figure gates nothing, and the note on the
+       overshoot of sg13_lv gates gives the kit's rating and the open item.
    * - T1
      - With 100 ohm of stage-1 degeneration the low-side stage-1 transistor still conducts 0.65 to
        1.04 mA at the negative clock peak, at about 1.86 to 1.94 V VCE (typical and slow), over the
@@ -166,7 +166,8 @@ listed in ``signoff/pending``.
      - The steps 16, 8, 4, 2, 2 and 1 from code 32 can reach -1 and 65, and a wrapping 6-bit code turns
        a null near either end into the largest error.
      - minor
-     - Already handled: the logic clamps the code at 0 and 63.
+     - Already handled: the logic clamped the code at 0 and 63. The present steps keep every code
+       within 0 to 63 and need no clamp.
      - ``make rtl-test`` runs nulls at -3, 0.3, 62.6, 63.4 and 70 codes and every integer null.
    * - V1
      - The image budget of the mismatch section adds its three 3-sigma terms (1.33, 0.88 and 1.22% of
@@ -191,7 +192,7 @@ listed in ``signoff/pending``.
        search ends at the detector null, up to 3.6 codes beyond the crossing null that the
        ``trim_reach_*`` rows bound.
      - minor
-     - Already handled (see T4): the logic saturates the code at 0 and 63, and the plan now says so.
+     - Already handled (see T4): the code stays within 0 to 63, and the plan says so.
      - ``make rtl-test`` runs nulls beyond both ends of the range.
    * - V4
      - A trim range of 4.0% each way does not follow from 31 or 32 steps of at most 0.121%.
@@ -211,29 +212,27 @@ listed in ``signoff/pending``.
        16-code step after the remaining 0.185 ns, and a replay of the search ends 5.25 codes (0.64%
        of duty) off. Two cycles a decision take 27.2 ns.
      - blocker
-     - Open. The flow keeps the constraints of case S1 and misses them (worst setup slack -0.579
-       ns); the whole-circuit testbenches apply the routed latency at each corner, and the model
-       records the search at those latencies. A change of the calibration timing (candidate codes
-       selected at the trim drivers by the comparator's latched outputs) is the next step.
+     - Fixed by the re-timed calibration (see X1): the decision reaches the pins through one select
+       and the routed block meets its new constraints at both Liberty corners.
      - ``flow`` rows; ``make calyield``; note on the calibration logic's timing.
    * - W2
      - The cosimulated logic captures ``cmp`` with no setup time, 0.21 ns after it settles, where
        the routed logic needs 0.57 to 0.74 ns, so the whole-circuit testbenches cannot show a missed
        ``cmp`` budget.
      - major
-     - Open, stated in the plan and in the README. The ``flow`` testbench reports the ``cmp`` slack
-       at both corners.
-     - ``flow`` prints ``cmp_slack_slow_ns`` and ``cmp_slack_fast_ns``.
+     - Fixed (see X4): the registers take ``cmp`` a full period after the decision, and the
+       testbenches apply the routed paths to the pins apart.
+     - ``flow`` prints ``cmp_slack_slow_ns`` and ``cmp_slack_fast_ns``; rows ``routed_*``.
    * - W3
      - The comparator is timed only half a trim step from its trip point, while every search in an
        ideal replay meets a decision under half a step and 10% one under 0.05 code. A late decision
        that reaches the six code registers at different times can mix two candidate codes that
        differ in up to five bits (31 codes off).
      - major
-     - Open. ``cmp`` now only selects between two codes prepared a cycle ahead, but it still drives
-       six registers; the change of calibration timing in W1 must bring it into one register or
-       select and budget a resolution time.
-     - ``detector`` prints ``decision_ps`` at half a step; no testbench covers smaller inputs yet.
+     - Fixed in the budget (see Y4): the registers take ``cmp`` one period after the comparator
+       fires, and the ``decision`` testbench measures a near-null decision and counts one that the
+       comparator's reset loses.
+     - ``decision`` prints ``decision_near_null_*`` and ``decision_near_null_lost``.
    * - W4
      - At 937.5 MHz a 1% duty error costs about 0.06 bit, so a model whose duty per code, skew or
        bandwidth is off by a factor of two still agrees within 0.4 bit.

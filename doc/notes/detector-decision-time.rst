@@ -21,6 +21,8 @@ inverter (6 um PMOS, 1 um NMOS) swings it slowly over its last part, so the time
 much faster with the load than the time to ``vdd``/2, where the logic switches. At the slow corner a
 decision 1/20 of a step from the trip point in the rising direction is not taken into the latch before
 the comparator is reset at the rising edge of ``cal_clk``, and ``cmp`` keeps the previous decision.
+A trial run of the testbench with a tenth of a step lost the same direction, and half a step is
+decided in both directions.
 
 Attempts
 --------

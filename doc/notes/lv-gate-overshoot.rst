@@ -60,3 +60,16 @@ The later changes to the StrongARM reset (see the note on the StrongARM comparat
 ``o2`` are the highest lv gates at every corner. The highest, 1.276 V at the fast corner, is still
 0.37 V below the rating above, so the excursion is accepted on the same grounds. Its cause was not
 traced further.
+
+Later figures
+-------------
+
+The figures above predate later changes of the detector's output path and of ``detstart``. On
+2026-12-21 ``detstart`` printed ``lv_gate_margin_v`` of -33, -34 and -16 mV at the typical, slow and
+fast corners (``signoff run signoff/hoimux.toml``, schematic), and the testbench as it stood before
+that day's changes gave the same -33 mV at the typical corner. The gates are the StrongARM outputs
+``o1`` and ``o2`` (1.233 V at the typical corner), in the order with ``vdd`` first and ``vcc``
+ramped 150 ns later, while the other order leaves them 1 mV above ``vdd``. Why they now rise that
+far, and which change raised them, was not traced, and no fix was tried. The figure gates nothing.
+It stays listed in ``signoff/pending`` as ``lv-gate-overshoot``.
+
