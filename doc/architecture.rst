@@ -251,8 +251,11 @@ later step recovers it when the code was close enough to the null, in both direc
 
 The steps add up to 31 up and 32 down from the reset code 100000, so codes 63 and 0 are reached.
 The last decision rounds by one code either way. Because the last two steps are one code each, the
-final code has the parity that the first decision gave it, and it lies within one code of the
-detector null (half a code on average), which is the floor of any search that judges whole codes.
+final code has the parity that the first decision gave it, and with a settled filter it lies within
+one code of the detector null (half a code on average), the floor of any search that judges whole
+codes. The filter's residue and a lost near-null decision can add about half a code more: the
+model's worst residual over clock offsets within +/-15 mV is 0.17% of duty at the slow corner
+(``make calyield``).
 After the reset release two falling edges synchronise it, the eight decisions take the next eight
 falling edges, and on the one after, both candidates take the final code and ``done`` rises. The
 logic then stops loading, so the pins keep the final code whatever the comparator decides. This
@@ -323,12 +326,15 @@ falling edge at the ``clk`` port (the slow corner's half-step decision time) and
 after it (the fast corner's large-input decision time), and ``trim`` must reach the pins 1.25 ns
 after the edge, which leaves the filter 0.35 ns, the search's need plus 0.1 ns. The port delays
 count from the ``clk`` port, because the comparator and the trim DAC run on the bench clock ahead of
-the block's clock tree. ``cmp`` drives the six selects at the pins and one buffer for the rest of the
+the block's clock tree. The paths from the two banks through their adders to the registers that
+they feed have two periods (``set_multicycle_path -setup 2`` and ``-hold 1`` from the bank
+registers alone), and every path from ``cmp`` stays within one period. ``cmp`` drives the six selects at the pins and one buffer for the rest of the
 logic, about 50 fF with the routed wire, and the ``decision`` testbench and the whole-circuit
 testbenches load it with 100 fF. ``flow`` prints the routed delays from ``cmp`` and from the clock
 edge to the pins at each Liberty corner and the routed load on ``cmp``, and project rows hold them to
-the values that the whole-circuit testbenches apply (1.15 and 0.45 ns at the slow corner, 0.75 and
-0.30 ns at the typical and analog fast corners) and to the 100 fF.
+the values that the whole-circuit testbenches apply (from the clock edge 1.15 ns and from ``cmp``
+0.45 ns at the slow corner, 0.75 and 0.30 ns at the typical and analog fast corners) and to the
+100 fF.
 
 At the slow corner a decision 1/20 of a trim step from the trip point in one direction is not made
 before the comparator is reset at the rising edge of ``cal_clk``, and ``cmp`` then keeps the previous
@@ -372,9 +378,11 @@ single blocks at the typical corner over 30 fixed-seed samples (schematic unless
    * - Term
      - Size
      - Run
-   * - one trim step, the search's final error at most (uniform over 0 to one step, not a sigma)
-     - 0.104 to 0.121
-     - ``clockchain``, each corner
+   * - the search's final error, worst over clock offsets within +/-15 mV with no detector offset
+       (up to about 1.5 steps, because the filter has not settled every step and a lost near-null
+       decision adds its hysteresis)
+     - 0.12 / 0.17 / 0.11 (typical / slow / fast)
+     - model, ``make calyield``
    * - clock ripple at the decision, a fixed offset that depends on the phase of ``cal_clk``
      - 0.06 or less
      - note on detector settling
@@ -437,7 +445,7 @@ sample's complex image onto its own duty vector at one fixed output delay. In th
 error shows at 3.5 to 4.9% of the tone per 1% of duty, and the error that the detector cannot see is
 about three times the budget's quad-pair term, so the budget's 34.5 dB is not reached over
 mismatch (31.4 and 32.9 dB at mean plus 3 sigma, note on the image over mismatch). With a whole
-trim step (the search's final error at most) in place of the measured nominal residual in the duty
+trim step in place of the measured nominal residual in the duty
 term, the budget itself gives about 33.7 dB.
 
 The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock offset stays inside the

@@ -20,7 +20,8 @@ reading of the routed logic's slack and of whole-circuit runs at clock offsets b
 gave X1 to X6, and the calibration was re-timed for them. The new timing was reviewed by a reviewer
 who read only the specification and the new plan, replayed the search and the loop in Python from
 the plan's figures and ran no circuit; its findings are Y1 to Y4. The sums of the search were then
-given two periods in two banks, after the review. Each row below gives the failing case, its severity, the fix that the design carries and the test or run that
+given two periods in two banks, and the final plan was reviewed again in the same way by another
+reviewer who read only the specification and that plan; its findings are Z1 to Z5. Each row below gives the failing case, its severity, the fix that the design carries and the test or run that
 covers it. "Open" means the case still fails or the covering part is not built yet, and the row is
 listed in ``signoff/pending``.
 
@@ -354,4 +355,46 @@ listed in ``signoff/pending``.
        that the comparator has not made when it is reset leaves the previous decision held. The
        resolution time is the ``decision`` testbench's near-null figure.
      - ``decision`` prints the near-null decision time.
+   * - Z1
+     - The plan gave the adders two periods but listed no timing exception, so the flow would time
+       the bank paths in one period and fail, and a setup exception without its hold exception
+       would move the hold check a period late.
+     - major
+     - Fixed in the plan: both exceptions (``-setup 2`` and ``-hold 1``) from the bank registers
+       alone, which ``flow/hoimux_cal.sdc`` already carried.
+     - ``flow`` rows; the flow's setup report.
+   * - Z2
+     - ``cmp`` drives the six selects at the pins directly, and each switches at its own threshold.
+       A runt that a lost decision leaves in the comparator's output latch can put any code on the
+       pins while it lasts. At the first decision (candidates 42 and 21) a runt of 0.15 to 0.2 ns
+       leaves 8 to 15 codes of filter residue at the second decision, outside its recovery, and a
+       replay ends 4 codes (0.49% of duty) off.
+     - major
+     - Open. One buffer between ``cmp`` and the six selects would give them one threshold, but adds
+       its delay to the decision's path to the pins, which the slow corner's 1.25 ns barely allows.
+       Listed in ``signoff/pending``.
+     - None yet: the ``decision`` testbench does not sweep the input across the lost threshold.
+   * - Z3
+     - The duty budget carried one trim step as the search's final error at most, while the
+       filter's residue, a late near-null decision and a lost last decision add up to about half a
+       step more.
+     - minor
+     - Fixed in the budget: it carries the model's worst residual over clock offsets at each corner
+       (0.12, 0.17 and 0.11%), and the plan no longer puts the hysteresis inside one code.
+     - ``make calyield``.
+   * - Z4
+     - The goal ``duty_error_calibrated_pct`` takes the nominal residual from the whole-circuit runs
+       at -15, 0 and +15 mV and one phase of ``cal_clk``, which can understate the residual at other
+       offsets by 0.1 to 0.2% of duty.
+     - minor
+     - No change to the goal, which is locked in its form. The model's worst over offsets (0.17% at
+       the slow corner) in place of the nominal residual gives 0.51% in the goal's form, the worst of
+       each term over the corners, and ``make offsets`` runs two offsets between the rows.
+     - ``make calyield``; ``make offsets``.
+   * - Z5
+     - The plan named the routed delays and then the applied values in an order that pairs them
+       wrongly.
+     - minor
+     - Fixed in the text: each applied value is named with its path.
+     - Rows ``routed_*``.
 
