@@ -335,6 +335,9 @@ Known limits
   rest is a short code glitch at the edge that raises ``done``, when the register that did not hold
   the final code takes it while the comparator's decision may already have changed. It ends 1.4 ns
   before the trimmed record, but the 1.6 ns average that the settling figure uses still sees it.
+- ``cmp`` drives the six trim selects of the logic directly. A runt that a lost near-null decision
+  leaves in the comparator's output latch could show a mixed code at the trim pins while it lasts,
+  and no testbench has shown how long it can last (design-review finding Z2, open).
 - Mismatch after the trim point moves the detector's null against the crossing null by 0.215% and
   0.222% at 3 sigma at the fast corner (extracted core, ``clocknull``).
 - Over 40 whole-circuit mismatch samples at the typical corner, two samples' images are 32.4 and

@@ -106,6 +106,9 @@ Every row that the run misses is listed, with its figure, in `signoff/pending`, 
   that the detector cannot see is about as large as the duty part.
 - 14 checks of the logic testbench's cases with a planted wrong decision are listed misses
   (`tests/cases/logic_misses.txt`): at the slow corner the flip lands on another code than planned.
+- Design-review finding Z2: `cmp` drives the six trim selects directly, so a runt left in the
+  comparator's output latch by a lost near-null decision could show a mixed code at the pins while
+  it lasts. No fix was tried yet.
 - `detstart` shows the StrongARM outputs up to 34 mV above `vdd` with `vdd` ramped first, where the
   note on the overshoot of sg13_lv gates recorded 0.3 mV; the figure gates nothing and was not
   traced further.
