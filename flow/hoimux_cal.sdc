@@ -23,8 +23,9 @@ set_load 0.010 [get_ports {trim[*] done}]
 # The comparator fires on the falling edge of the bench clock, ahead of this block's clock tree,
 # so these delays count from the clk port and the tree latency is charged to them. cmp crosses
 # vdd/2 with the slow corner's decision time for half a trim step at the latest and with the fast
-# corner's decision time for a large input at the earliest (decision testbench). The code must reach the pins 1.25 ns
-# after the edge, which leaves the detector's filter the settling time that the search needs.
+# corner's decision time for a large input at the earliest (decision testbench). The code must
+# reach the pins 1.25 ns after the edge, which leaves the detector's filter the settling time that
+# the search needs plus 0.1 ns.
 set_input_delay -clock cal_clk -clock_fall -max 0.67 [get_ports cmp]
 set_input_delay -clock cal_clk -clock_fall -min 0.21 [get_ports cmp]
 set_output_delay -clock cal_clk -clock_fall -max 0.35 [get_ports {trim[*] done}]
