@@ -149,7 +149,8 @@ def main():
              f"the ``image`` testbench over the first {count} fixed-seed mismatch samples of the whole circuit at the "
              f"typical corner, with the {netlist}. Each sample calibrates itself from the reset release at 4.2 ns, "
              "with the routed delays of the logic. The untrimmed figures are taken from 4.0 to 7.2 ns, before the "
-             "code first moves, and the trimmed figures from 21.8 to 25.0 ns. The design target is an image "
+             "code first moves and before the circuit has settled after its 1 ns supply ramp, and the trimmed "
+             "figures from 21.8 to 25.0 ns. The design target is an image "
              f"amplitude, at its mean plus 3 sigma over the samples, at least {TARGET_DB:.0f} dB below the tone. A "
              "sample that misses the specification's 34 dB is listed as missed.")
     text = ["Whole circuit over mismatch", "===========================", "", *wrap(intro), ""]

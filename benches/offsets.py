@@ -53,7 +53,8 @@ def main():
             "between the -15, 0 and +15 mV that the specification's rows sample. The specification's limits hold",
             "at every clock offset up to 15 mV: an image at least 34 dB below the tone, a residual duty error",
             "of at most 0.6% and the calibration settled within 20 ns of the reset release. A run that misses",
-            "one of them is listed as missed.", "",
+            "one of them is listed as missed. The untrimmed figures are taken from 4.0 to 7.2 ns, before the",
+            "circuit has settled after its 1 ns supply ramp.", "",
             f".. list-table:: Image testbench, {corner} corner, {netlist}", "   :header-rows: 1", "",
             "   * - Clock offset", "     - Image, dB", "     - Untrimmed image, dB", "     - Residual duty, %",
             "     - Untrimmed duty, %", "     - Trim code", "     - Settled, ns", "     - Limits"]

@@ -59,6 +59,8 @@ def write_record(rows, path, corners):
         "schematic). Each tone is a full-scale coherent 8-bit tone in bin N of the 128-point record at",
         "40 GS/s, and the image is taken in bin 64 - N. \"Untrimmed\" is the record before the reset",
         "release and \"trimmed\" the record after the calibration, as in the whole-circuit testbenches.",
+        "The model starts settled, so its untrimmed record is not taken during a start-up as the",
+        "transistors' is.",
         "At bin 32 the tone, its image and its quantization error all fall in one bin, so that bin has no",
         "image figure and its SINAD reads as infinite.",
         "",

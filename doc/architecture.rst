@@ -457,8 +457,8 @@ detector null, up to about 3.5 codes further out, and saturates at codes 0 and 6
 Benches
 -------
 
-A whole-circuit bench ramps the supplies in 1 ns, records the untrimmed figures from 4.0 to 7.2 ns
-and releases ``rst_n`` at 4.2 ns, during that record. The release passes the two synchroniser flops
+A whole-circuit bench ramps the supplies in 1 ns, records the untrimmed figures from 4.0 to 7.2 ns,
+before the circuit has settled after the ramp, and releases ``rst_n`` at 4.2 ns, during that record. The release passes the two synchroniser flops
 first, so the code moves only after the third falling edge of ``cal_clk`` after it (7.625 ns), after
 the record. The trimmed figures are recorded from 21.8 to 25.0 ns. The last decision is taken on the
 falling edge at 18.825 ns, 14.6 ns after the release, so the trimmed record starts 17.6 ns after the

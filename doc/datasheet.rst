@@ -127,7 +127,9 @@ Electrical characteristics
 Minimum and maximum are taken over the three corners, and over the clock offsets -15, 0 and +15 mV
 where a row names them. The transistor rows apply the routed logic's delays to the trim pins from
 the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow corner, 0.75 and
-0.30 ns at the typical and fast corners).
+0.30 ns at the typical and fast corners). In every testbench DAC1 changes its data 30 ps after the
+rising crossing of the clock at the pins, and DAC2 25 ps later. The supplies and ``iref`` ramp up
+in 1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +146,8 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      - 8.01 bit (slow)
      - at least 6.0 bit
      - extracted core, ``whole``
-   * - ENOB at 937.5 MHz before calibration, +15 mV
+   * - ENOB at 937.5 MHz before calibration, 3.0 to 6.2 ns after the supply ramp, before the
+       circuit has settled, +15 mV
      - 6.72 bit (slow)
      - 6.94 bit
      - 6.94 bit (fast)
@@ -156,7 +159,8 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      - 48.0 dB (fast, -15 mV)
      - at least 34 dB
      - extracted core, ``image``
-   * - The same before calibration
+   * - The same before calibration, 3.0 to 6.2 ns after the supply ramp, before the circuit has
+       settled
      - 20.9 dB (slow, +15 mV)
      - 23.6 dB at +15 mV
      - 43.3 dB (fast, 0 mV)
@@ -210,6 +214,10 @@ the falling edge of ``cal_clk`` and from ``cmp`` (1.15 and 0.45 ns at the slow c
      - 3 of 3, smallest 102 mV (fast)
      - 3 (stretch)
      - model, ``model``
+
+ENOB and image are taken from 128 samples at 40 GS/s, each the mean of the output over its 25 ps
+slot. In the output's continuous spectrum the image is lower where the DAC data change while the
+quad passes their stage to the output.
 
 The noise of the circuit is not part of these figures, because ngspice's devices are silent in a
 transient run and it has no periodic noise analysis.
@@ -271,7 +279,7 @@ rounded to four digits, with the slow corner's routed delays. Checks that it lis
      - 7.94 / 7.90 bit
      - 8.16 / 8.01 bit
      - 7.59 / 7.67 bit
-   * - ENOB at 937.5 MHz before calibration
+   * - ENOB at 937.5 MHz before calibration (transistors before they have settled)
      - 7.91 / 6.94 bit
      - 8.15 / 6.72 bit
      - 7.55 / 6.94 bit
@@ -279,7 +287,7 @@ rounded to four digits, with the slow corner's routed delays. Checks that it lis
      - 48.4 / 46.9 dB
      - 43.5 / 42.8 dB
      - 51.3 / 46.2 dB
-   * - Image at 14.6875 GHz before calibration
+   * - Image at 14.6875 GHz before calibration (transistors before they have settled)
      - 25.0 / 23.6 dB
      - 23.1 / 20.9 dB
      - 26.6 / 25.1 dB
@@ -293,13 +301,11 @@ rounded to four digits, with the slow corner's routed delays. Checks that it lis
      - 586 / 567 mVppd
 
 The model agrees with the transistors within 0.15 bit on the trimmed ENOB at 937.5 MHz, where the
-specification compares them. It does not carry the untrimmed ENOB: the transistors lose about a bit
-before calibration and the model almost nothing. The cause was not traced. Note that the untrimmed
-record of the whole-circuit testbench starts 3 ns after the supply ramp, about when the trim DAC's
-bias line settles to 1 mV (4.15 ns at the typical corner, ``clockchain``), while the model starts
-from settled bias. Its untrimmed image is 1.4 to
-2.2 dB better than the transistors', and its trimmed image is 0.7 to 5.1 dB better with the same
-final code. Read the model's image and yield records with these differences in mind.
+specification compares them. The transistors' untrimmed record is taken before the circuit has
+settled after the supply ramp, so their untrimmed ENOB is not compared with the model's. The model's
+untrimmed image is 1.4 to 2.2 dB better than the transistors', and its trimmed image is 0.7 to 5.1
+dB better with the same final code. Read the model's image and yield records with these differences
+in mind.
 
 ENOB and image over frequency
 -----------------------------

@@ -7,9 +7,10 @@ This file is written by ``benches/mismatch.py`` from the runs that ``make mismat
 the ``image`` testbench over the first 20 fixed-seed mismatch samples of the whole circuit at the
 typical corner, with the extracted core. Each sample calibrates itself from the reset release at 4.2
 ns, with the routed delays of the logic. The untrimmed figures are taken from 4.0 to 7.2 ns, before
-the code first moves, and the trimmed figures from 21.8 to 25.0 ns. The design target is an image
-amplitude, at its mean plus 3 sigma over the samples, at least 34 dB below the tone. A sample that
-misses the specification's 34 dB is listed as missed.
+the code first moves and before the circuit has settled after its 1 ns supply ramp, and the trimmed
+figures from 21.8 to 25.0 ns. The design target is an image amplitude, at its mean plus 3 sigma over
+the samples, at least 34 dB below the tone. A sample that misses the specification's 34 dB is listed
+as missed.
 
 .. list-table:: Clock offset +15 mV, typical corner, extracted core
    :header-rows: 1

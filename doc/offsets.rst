@@ -6,7 +6,8 @@ starts: the ``image`` testbench at the slow corner with the extracted core, at c
 between the -15, 0 and +15 mV that the specification's rows sample. The specification's limits hold
 at every clock offset up to 15 mV: an image at least 34 dB below the tone, a residual duty error
 of at most 0.6% and the calibration settled within 20 ns of the reset release. A run that misses
-one of them is listed as missed.
+one of them is listed as missed. The untrimmed figures are taken from 4.0 to 7.2 ns, before the
+circuit has settled after its 1 ns supply ramp.
 
 .. list-table:: Image testbench, slow corner, extracted core
    :header-rows: 1

@@ -29,8 +29,11 @@ Every figure below comes from one `signoff run signoff/hoimux.toml` in the work 
 with the testbench named in the last column. The core (quad, cascodes, final followers and clock
 taps) is drawn and simulated from its extraction, and every other block from its schematic. Model
 figures come from the real-number model with the parameters of that corner's block runs. "Untrimmed"
-is the same run before the reset release, with the trim DAC at its reset code. Where a row holds at
-several corners or clock offsets, the worst value is given.
+is the same run before the reset release, with the trim DAC at its reset code. On the transistors
+that record lies 3.0 to 6.2 ns after a 1 ns ramp of every supply and `iref`, before the circuit has
+settled, so its ENOB and image describe the start-up rather than the settled untrimmed part. The
+model starts settled. Where a row holds at several corners or clock offsets, the worst value is
+given.
 
 The calibration logic loads its registers on the comparator's falling edge of `cal_clk`, and the
 comparator's decision reaches the trim pins through one select. The whole-circuit testbenches apply
@@ -39,19 +42,19 @@ slow corner, 0.75 and 0.30 ns at the typical and fast corners) and load `cmp` wi
 
 | Row of the specification | Limit | Corner | After calibration | Untrimmed | Source | Testbench |
 |---|---|---|---|---|---|---|
-| ENOB at 937.5 MHz | at least 6.0 bit | typical / slow / fast | 7.90 / 8.01 / 7.67 bit | 6.94 / 6.72 / 6.94 bit | extracted core | `whole` |
-| ENOB at 937.5 MHz, typical corner alone | at least 6.0 bit | typical | 7.90 bit | 6.94 bit | extracted core | `whole` |
+| ENOB at 937.5 MHz | at least 6.0 bit | typical / slow / fast | 7.90 / 8.01 / 7.67 bit | 6.94 / 6.72 / 6.94 bit, unsettled | extracted core | `whole` |
+| ENOB at 937.5 MHz, typical corner alone | at least 6.0 bit | typical | 7.90 bit | 6.94 bit, unsettled | extracted core | `whole` |
 | ENOB at 937.5 MHz, per corner | at least 6.0 bit | slow / fast | 8.01 / 7.67 bit | | extracted core | `whole` |
-| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, +15 mV | 42.8 dB | 20.9 dB (slow, +15 mV) | extracted core | `image` |
+| Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, +15 mV | 42.8 dB | 20.9 dB (slow, +15 mV), unsettled | extracted core | `image` |
 | Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: typical, 0 mV | 0.120% | 1.77% (slow, +15 mV) | extracted core | `image` |
 | Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.197 / 0.168 / 0.263% | | schematic | `detector` |
 | Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.384%, met | | | `image`, `detector` |
 | Calibration settled after reset release | at most 20 ns | worst: slow, 0 mV | 19.0 ns | | extracted core | `image` |
 | Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 478 mVppd | | extracted core | `whole` |
 | Power from every supply, output terminations included | at most 480 mW | typical | 376 mW | | extracted core | `whole` |
-| Model ENOB at 937.5 MHz (stretch rows, for the comparison) | at least 6.0 bit | typical / slow / fast | 7.94 / 8.16 / 7.59 bit | 7.91 / 8.15 / 7.55 bit | model | `model` |
+| Model ENOB at 937.5 MHz (stretch rows, for the comparison) | at least 6.0 bit | typical / slow / fast | 7.94 / 8.16 / 7.59 bit | 7.91 / 8.15 / 7.55 bit, settled | model | `model` |
 | Model ENOB against the transistors (locked goals) | within 0.4 bit | typical / slow / fast | 0.04 / 0.15 / 0.08 bit, met | | model and extracted core | `model`, `whole` |
-| Model ENOB at 18.4375 GHz (stretch) | at least 4.5 bit | worst: slow | 7.06 bit | 3.95 bit | model | `model` |
+| Model ENOB at 18.4375 GHz (stretch) | at least 4.5 bit | worst: slow | 7.06 bit | 3.95 bit, settled | model | `model` |
 | Open 40 GBd PAM-4 eyes in the model (stretch) | 3 of 3 | every corner | 3, smallest 28 mV (slow) | | model | `model` |
 | Failures of the self-checking logic testbench | none | once | 0 (14 listed misses) | | model and RTL | `logic` |
 | Outputs unknown after reset in Icarus | none | once | 0 | | RTL | `logic` |
