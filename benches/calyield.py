@@ -8,8 +8,11 @@ from multiprocessing import Pool
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
+
+from hoimux import detector  # noqa: E402
 
 TRIALS = 1000
 SEED = 20261220
@@ -37,16 +40,16 @@ def report(message):
 
 
 def detector_offsets(folder, corner):
-    """Offsets of the detector's mismatch samples at one corner, from their run logs."""
+    """Offsets of the detector's mismatch samples at one corner in % of duty, from their run logs."""
     values = []
     logs = sorted(folder.glob(f"{corner}_sample_*/run.log"))
     if not logs:
         sys.exit(f"calyield.py: no detector samples for {corner} in {folder}")
     for log in logs:
-        found = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("offset_pct =")]
-        if len(found) != 1:
-            sys.exit(f"calyield.py: {log} printed no single offset_pct")
-        values.append(float(found[0]))
+        try:
+            values.append(detector.offset_pct(detector.trip_mv(log.read_text()), corner))
+        except detector.DetectorError as error:
+            sys.exit(f"calyield.py: {log}: {error}")
     return np.array(values)
 
 
@@ -194,7 +197,8 @@ def write_record(results, sigmas, delays, sources, path):
         f"  set to zero. The worst residual must be at most {ZERO_OFFSET_LIMIT_PCT}% of duty.",
         f"- {TRIALS} trials, each with a clock offset drawn uniformly within +/-15 mV and a detector offset",
         "  drawn from a normal distribution with the mean and sigma of that corner's 30 detector",
-        f"  mismatch samples (``detector`` testbench, schematic), seed {SEED}. At least {PASSING_TRIALS} of the",
+        "  mismatch samples (``detector`` testbench, schematic, each trip point referred to duty with the",
+        f"  clock chain's duty per mV of mean at that corner), seed {SEED}. At least {PASSING_TRIALS} of the",
         f"  {TRIALS} must end within {RESIDUAL_LIMIT_PCT}% of duty and settle within {SETTLE_LIMIT_NS:g} ns.",
         "",
         "The residual is the crossing duty's distance from 50% at the end of the 20.2 ns record after the",

@@ -386,6 +386,7 @@ echo "trim_step_pct = $&trim_step_pct"
 
 * nulls from straight lines through three codes around each null
 let null_diff_sum = 0
+let duty_per_mv = 0
 let k = 0
 while k < 3
   if k = 0
@@ -418,24 +419,32 @@ while k < 3
   let null_duty = centre + (50 - (y1 + y2 + y3)/3)/slope_duty
   let null_mean = centre - ((m1 + m2 + m3)/3)/slope_mean
   let null_diff = slope_duty*(null_mean - null_duty)
+  let per_mv = slope_duty/slope_mean
+  let duty_per_mv = max(duty_per_mv, per_mv)
   if k = 0
     echo "null_code_duty_os0 = $&null_duty"
     echo "null_code_mean_os0 = $&null_mean"
     echo "null_diff_pct_os0 = $&null_diff"
+    echo "duty_per_mv_pct_os0 = $&per_mv"
   end
   if k = 1
     echo "null_code_duty_osp15 = $&null_duty"
     echo "null_code_mean_osp15 = $&null_mean"
     echo "null_diff_pct_osp15 = $&null_diff"
+    echo "duty_per_mv_pct_osp15 = $&per_mv"
   end
   if k = 2
     echo "null_code_duty_osm15 = $&null_duty"
     echo "null_code_mean_osm15 = $&null_mean"
     echo "null_diff_pct_osm15 = $&null_diff"
+    echo "duty_per_mv_pct_osm15 = $&per_mv"
   end
   let null_diff_sum = null_diff_sum + null_diff
   let k = k + 1
 end
+
+* duty per mV of the mean, the largest of the three windows
+echo "duty_per_mv_pct = $&duty_per_mv"
 
 * average over the three offsets, the figure for the mismatch runs
 let null_diff_pct_average = null_diff_sum/3

@@ -45,7 +45,7 @@ set gmax = 0
 set moved_lo = 0
 set moved_hi = 0
 
-* Bisect 7 times over +-7.5 mV (+-0.6% of duty) to 0.12 mV, reading cmp 0.73 ns after the edge
+* Bisect 7 times over +-7.5 mV (about +-1% of duty) to 0.12 mV, reading cmp 0.73 ns after the edge
 foreach step 1 2 3 4 5 6 7
   let voff = ($lo + $hi)/2
   alterparam voff = $&voff
@@ -71,13 +71,12 @@ foreach step 1 2 3 4 5 6 7
   echo "voff $&voff cmp $&cmpval"
 end
 
-* A trip point outside the bracket leaves one end where it was
-let trip = ($lo + $hi)/2
-let ratio = trip/0.4
-let offset = 100*atan(ratio/sqrt(1 - ratio*ratio))/pi
+* Print the trip point in mV of the clock's mean; the post script refers it to duty
+* A trip point outside the bracket leaves one end where it was.
+let trip_mv = 1e3*($lo + $hi)/2
 echo "sa_gate_max_v = $gmax"
 if $moved_lo + $moved_hi = 2
-  echo "offset_pct = $&offset"
+  echo "trip_mv = $&trip_mv"
 else
   echo "trip point outside the bracket"
 end

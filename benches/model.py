@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from scipy.optimize import least_squares  # noqa: E402
 
 import stimulus  # noqa: E402
-from hoimux import duty, eye, spectrum  # noqa: E402
+from hoimux import detector as trip_point, duty, eye, spectrum  # noqa: E402
 from hoimux.waveform import WaveformError, load  # noqa: E402
 
 BLOCK_DECKS = (
@@ -354,7 +354,7 @@ def decision_time(decision_log):
     }
 
 
-def detector(folder, detector_log, vdd_cmos):
+def detector(folder, detector_log, vdd_cmos, corner):
     """Detector filter and preamplifier poles, gain and offset."""
     data = table(folder / "filter" / "filter_ac.txt", 3)
     response = data[:, 1] + 1j * data[:, 2]
@@ -364,7 +364,7 @@ def detector(folder, detector_log, vdd_cmos):
         "filter_tau2_s": tau2,
         "preamp_tau_s": tau3,
         "detector_gain": comparator_sense(detector_log, vdd_cmos / 2) * abs(gain),
-        "detector_offset_pct": printed(detector_log, "offset_pct", "detector"),
+        "detector_offset_pct": trip_point.offset_pct(trip_point.trip_mv(detector_log), corner),
     }, {"filter_fit_error": error}
 
 
@@ -473,10 +473,12 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         temperature = float(os.environ["SIGNOFF_TEMP"])
         vdd_cmos = float(os.environ["SIGNOFF_VDD_CMOS"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
-        sys.exit(f"model.py: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_VDD_CMOS ({error})")
+        sys.exit("model.py: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD_CMOS and "
+                 f"SIGNOFF_CORNER ({error})")
     folder.mkdir(parents=True, exist_ok=True)
-    report(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}")
+    report(f"corner {corner} in {folder}")
 
     try:
         if not (ROOT / DECISION_DECK).is_file():
@@ -487,7 +489,7 @@ def main():
         parameters = signal_path(folder)
         clock_parameters, extra = clock(folder, logs["trimbits"])
         parameters.update(clock_parameters)
-        detector_parameters, detector_extra = detector(folder, logs["detector"], vdd_cmos)
+        detector_parameters, detector_extra = detector(folder, logs["detector"], vdd_cmos, corner)
         parameters.update(detector_parameters)
         parameters.update(decision_time(logs["decision"]))
         parameters["clock_to_trim_s"], parameters["cmp_to_trim_s"] = logic_delays(vdd_cmos)
@@ -508,7 +510,7 @@ def main():
         symbols, levels = pam4_levels()
         polarity = math.copysign(1.0, parameters["transimpedance_ohm"])
         figures.update(measure_eye(run_model(binary, folder, "pam4", levels, CLOCK_OFFSET), symbols, polarity))
-    except (ModelError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (ModelError, WaveformError, trip_point.DetectorError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model.py: {error}")
 
     # Print the parameters in readable units, then the model's figures

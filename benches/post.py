@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit benches from their waveforms."""
+"""Figures of the whole-circuit benches from their waveforms, and the detector's offset in duty."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from hoimux import duty, junction, logic, spectrum  # noqa: E402
+from hoimux import detector, duty, junction, logic, spectrum  # noqa: E402
 from hoimux.waveform import WaveformError, load  # noqa: E402
 
 UNTRIMMED = (4.0e-9, 7.2e-9)
@@ -120,15 +120,29 @@ def measure_budget(folder):
     }
 
 
+def measure_detector(folder, corner):
+    """Trip point of the detector deck referred to duty with the clock chain's slope."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise detector.DetectorError(f"{log}: no run log of the detector deck")
+    trip = detector.trip_mv(log.read_text())
+    return {"duty_per_mv_pct": detector.chain_slope(corner), "offset_pct": detector.offset_pct(trip, corner)}
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in (*TONE_BINS, "budget"):
-        sys.exit("usage: post.py whole|image|budget")
+    if len(sys.argv) != 2 or sys.argv[1] not in (*TONE_BINS, "budget", "detector"):
+        sys.exit("usage: post.py whole|image|budget|detector")
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"measuring {bench} in {folder}", file=sys.stderr)
     try:
-        figures = measure_budget(folder) if bench == "budget" else measure(bench, folder)
-    except WaveformError as error:
+        if bench == "detector":
+            figures = measure_detector(folder, os.environ.get("SIGNOFF_CORNER", ""))
+        elif bench == "budget":
+            figures = measure_budget(folder)
+        else:
+            figures = measure(bench, folder)
+    except (WaveformError, detector.DetectorError) as error:
         sys.exit(f"post.py {bench}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -389,21 +389,34 @@ single blocks at the typical corner over 30 fixed-seed samples (schematic unless
    * - detector null against crossing null at +/-15 mV, nominal
      - 0.006 or less
      - ``clockchain``, each corner
-   * - detector offset, 3 sigma
-     - 0.20 / 0.17 / 0.26 (typical / slow / fast)
-     - ``detector``, row ``detector_offset``
+   * - detector offset, 3 sigma (trip point of 2.48 / 2.11 / 3.31 mV times the chain's 0.128 /
+       0.138 / 0.122% of duty per mV of the clock's mean)
+     - 0.32 / 0.29 / 0.40 (typical / slow / fast)
+     - ``detector``, row ``detector_offset``; ``clockchain``, rows ``chain_slope_*``
    * - detector null against crossing null over mismatch, 3 sigma
      - 0.20 / 0.20 / 0.22 (typical / slow / fast, extracted core)
      - ``clocknull``, rows ``null_difference_mismatch_*``
    * - root sum of squares of the two 3-sigma terms
-     - 0.28 / 0.26 / 0.34
+     - 0.38 / 0.35 / 0.46
      -
 
 The worst trimmed residual of the nominal whole circuit adds to the root sum of squares, and the
-project goal ``duty_error_calibrated_pct`` holds that sum to the specification's 0.6%. The
-null difference over mismatch follows the final followers' offset at about 0.043% of duty per mV,
-and 24 separate followers per side bring that offset to a sigma of 1.3 mV. The rest of the null
-difference has a sigma near 0.04% and is not attributed to one device.
+project goal ``duty_error_calibrated_pct`` holds that sum to the specification's 0.6%. With the
+search's final error of the first row in place of that residual, the sum is 0.50, 0.52 and 0.57% at
+the typical, slow and fast corners. The goal's form takes the worst of each term over the corners,
+and with that error it gives 0.63%, because the slow corner's search error and the fast corner's
+detector offset never occur together. The null difference over mismatch follows the final
+followers' offset at about 0.043% of duty per mV, and 24 separate followers per side bring that
+offset to a sigma of 1.3 mV. The rest of the null difference has a sigma near 0.04% and is not
+attributed to one device.
+
+The calibration nulls the clock's mean at the detector's trip point, so the ``detector`` testbench
+finds the trip point in mV of that mean and refers it to duty with the clock chain's duty per mV of
+mean at the same corner, not with the slope of its own sine stimulus (0.080% per mV). The clock at
+the quad is closer to a square wave than to a sine, and a square wave's mean moves by twice its
+amplitude per unit of duty where a sine's moves by pi times it, so the chain's duty moves 0.12 to
+0.14% per mV. ``clockchain`` measures that slope between trim codes at each clock offset, and the
+rows ``chain_slope_*`` hold the largest of the three to the slope that ``detector`` applies.
 
 The image at 14.6875 GHz has three parts. A duty error shows at 3.6% of the tone per 1% of duty
 (design bench ``budget``, clock offset +15 mV, typical). The detector cannot see the other two,
@@ -417,10 +430,10 @@ window and narrows the other's, and a gain or phase difference between TAS1 and 
      - Sigma
      - Image, 3 sigma
      - Run
-   * - duty after calibration (0.28% at 3 sigma at the typical corner plus the 0.033% nominal
+   * - duty after calibration (0.38% at 3 sigma at the typical corner plus the 0.033% nominal
        residual of ``image``, typical, +15 mV)
      -
-     - 1.13
+     - 1.47
      - as above
    * - quad pair offsets, as duty (eight Nx=1 instances per switch)
      - 0.082% of duty
@@ -432,21 +445,22 @@ window and narrows the other's, and a gain or phase difference between TAS1 and 
      - design bench ``tasgain``
    * - root sum of squares
      -
-     - 1.88
+     - 2.10
      -
 
-An image of 1.88% is 34.5 dB below the tone, so at 3 sigma this budget holds the specification's
-34 dB with 0.5 dB to spare (1.995% is 34 dB). With the worst corner's detector offset (0.26%, fast)
-in place of the typical one, the sum is 2.00%, 34.0 dB. The image row itself is judged on the nominal circuit at every
-corner, where it holds with a wide margin, and the budget is a design target over mismatch. ``make
+An image of 2.10% is 33.5 dB below the tone, so at 3 sigma this budget misses the 34 dB design
+target by 0.5 dB (1.995% is 34 dB). With the worst corner's detector offset (0.40%, fast) in place
+of the typical one, the sum is 2.33%, 32.7 dB. The image row itself is judged on the nominal
+circuit at every corner, where it holds with a wide margin, and the budget is a design target over
+mismatch. ``make
 mismatch`` runs the whole circuit over 20 fixed-seed samples at each of +15 and -15 mV and records
 the trimmed and untrimmed image of every sample in ``doc/mismatch.rst``, split by projecting each
 sample's complex image onto its own duty vector at one fixed output delay. In that record a duty
 error shows at 3.5 to 4.9% of the tone per 1% of duty, and the error that the detector cannot see is
-about three times the budget's quad-pair term, so the budget's 34.5 dB is not reached over
-mismatch (31.4 and 32.9 dB at mean plus 3 sigma, note on the image over mismatch). With a whole
-trim step in place of the measured nominal residual in the duty
-term, the budget itself gives about 33.7 dB.
+about three times the budget's quad-pair term, so the whole circuit falls further short than the
+budget's 33.5 dB (31.4 and 32.9 dB at mean plus 3 sigma, note on the image over mismatch). With a
+whole trim step in place of the measured nominal residual in the duty term, the budget itself gives
+about 32.7 dB.
 
 The chain's own offset (a sigma of 0.46 to 0.49% of duty) plus a 15 mV clock offset stays inside the
 trim range: the crossing null lies between codes 3.0 and 60.5 at mean +/- 3 sigma at the typical

@@ -121,3 +121,9 @@ crossed`` used the testbenches as they were before those changes, and the reruns
 changed ones. The ``decision_ps`` column is the decision time that the ``detector`` testbench then
 printed, to 0.85 ``vdd`` with one inverter as the load. The ``decision`` testbench now measures the
 decision time with the routed logic's load, and was not run at the crossed corners.
+
+The ``offset_pct`` column refers the trip point to duty with the slope of the testbench's 0.4 V sine
+(0.080% per mV), so -0.005% is a trip point of -0.06 mV. The ``detector`` testbench now refers it
+with the clock chain's duty per mV of mean, which is measured at the typical, slow and fast corners
+only. At a crossed corner its post script therefore stops with an error, and the run's ``trip_mv``
+gives the trip point.

@@ -12,10 +12,12 @@ Every figure in this datasheet names the run that made it and whether it comes f
 model, the schematic or the extracted layout. The transistor figures come from one ``signoff run
 signoff/hoimux.toml`` in the work tree on 2026-12-21, in which the drawn core (selector quad, output
 cascodes, final clock followers and clock taps) is simulated from its extraction and every other
-block from its schematic. The model figures come from the ``model`` testbench of that run, and the
-longer records from ``make calyield`` and ``make sweep``. The sweep, its two plots and the PAM-4 eye
-plot were made on 2026-12-20 with the model of the former calibration timing (seven decisions, the
-code registered on the rising edge) and were not made again for the present one.
+block from its schematic. The detector offset and the clock chain's duty per mV come from ``signoff
+sim`` runs of ``detector`` and ``clockchain`` at the three corners on the same day. The model
+figures come from the ``model`` testbench of that run, and the longer records from ``make calyield``
+and ``make sweep``. The sweep, its two plots and the PAM-4 eye plot were made on 2026-12-20 with the
+model of the former calibration timing (seven decisions, the code registered on the rising edge) and
+were not made again for the present one.
 
 Block diagram
 -------------
@@ -172,12 +174,24 @@ in 1 ns.
      - 0.120% (typical, 0 mV)
      - at most 0.6%
      - extracted core, ``image``
-   * - Detector offset, 3 sigma over 30 mismatch samples
-     - 0.168% (slow)
-     - 0.197%
-     - 0.263% (fast)
+   * - Detector offset, 3 sigma over 30 mismatch samples, in duty of the selector clock
+     - 0.291% (slow)
+     - 0.317%
+     - 0.404% (fast)
      - at most 0.6%, with the residual
      - schematic, ``detector``
+   * - The same as a trip point in the clock's mean
+     - 2.11 mV (slow)
+     - 2.48 mV
+     - 3.31 mV (fast)
+     -
+     - schematic, ``detector``
+   * - Duty per mV of the mean of ``clk_selp - clk_seln``
+     - 0.122% (fast)
+     - 0.127%
+     - 0.137% (slow)
+     -
+     - extracted core, ``clockchain``
    * - Calibration settled after the reset release
      - 14.8 ns (slow, -15 mV)
      - 15.5 to 18.6 ns
@@ -217,7 +231,8 @@ in 1 ns.
 
 ENOB and image are taken from 128 samples at 40 GS/s, each the mean of the output over its 25 ps
 slot. In the output's continuous spectrum the image is lower where the DAC data change while the
-quad passes their stage to the output.
+quad passes their stage to the output. The detector offset is its trip point in mV of the clock's
+mean times the clock chain's duty per mV of that mean at the same corner.
 
 The noise of the circuit is not part of these figures, because ngspice's devices are silent in a
 transient run and it has no periodic noise analysis.

@@ -175,7 +175,8 @@ listed in ``signoff/pending``.
        the tone) to 2.009%, which is 33.94 dB, not the 34 dB that the plan claimed to meet.
      - major
      - Open: with the faster detector and the null difference measured without the testbench's
-       end-point error, the budget is 1.88% (34.5 dB) at the typical corner. The whole circuit
+       end-point error and the detector offset referred with the chain's slope (M1), the budget
+       is 2.10% (33.5 dB) at the typical corner. The whole circuit
        over 20 samples at each of +/-15 mV gives 32.0 and 32.1 dB at mean plus 3 sigma, because
        the error that the detector cannot see is about twice its budget (note on the image over
        mismatch). The skew trim is the next step.
@@ -388,8 +389,9 @@ listed in ``signoff/pending``.
        offsets by 0.1 to 0.2% of duty.
      - minor
      - No change to the goal, which is locked in its form. The model's worst over offsets (0.17% at
-       the slow corner) in place of the nominal residual gives 0.51% in the goal's form, the worst of
-       each term over the corners, and ``make offsets`` runs two offsets between the rows.
+       the slow corner) in place of the nominal residual gives 0.63% in the goal's form, the worst of
+       each term over the corners, and 0.50 to 0.57% at each corner alone. ``make offsets`` runs two
+       offsets between the rows.
      - ``make calyield``; ``make offsets``.
    * - Z5
      - The plan named the routed delays and then the applied values in an order that pairs them
@@ -397,4 +399,9 @@ listed in ``signoff/pending``.
      - minor
      - Fixed in the text: each applied value is named with its path.
      - Rows ``routed_*``.
-
+   * - M1
+     - The ``detector`` testbench referred its trip point to duty with its 0.4 V sine's slope,
+       0.080% per mV, while the chain moves 0.12 to 0.14%.
+     - major
+     - Referred with the chain's slope: 0.32, 0.29 and 0.40% at 3 sigma.
+     - Rows ``chain_slope_*``.

@@ -47,12 +47,13 @@ def test_late_move_beyond_the_band_counts_in_either_direction():
 
 
 def test_detector_offsets_are_read_from_each_sample(tmp_path):
-    for index, value in enumerate((0.05, -0.03, 0.01), start=1):
+    for index, value in enumerate((0.5, -0.3, 0.1), start=1):
         folder = tmp_path / f"slow_sample_{index}"
         folder.mkdir()
-        (folder / "run.log").write_text(f"voff 0 cmp 1.1\noffset_pct = {value}\nsa_gate_max_v = 1.1\n")
+        (folder / "run.log").write_text(f"voff 0 cmp 1.1\nsa_gate_max_v = 1.1\ntrip_mv = {value}\n")
     offsets = calyield.detector_offsets(tmp_path, "slow")
-    assert sorted(offsets) == pytest.approx([-0.03, 0.01, 0.05])
+    # 0.138% of duty per mV at the slow corner
+    assert sorted(offsets) == pytest.approx([-0.0414, 0.0138, 0.069])
 
 
 def test_missing_or_garbled_detector_samples_fail(tmp_path):
@@ -63,6 +64,14 @@ def test_missing_or_garbled_detector_samples_fail(tmp_path):
     (folder / "run.log").write_text("trip point outside the bracket\n")
     with pytest.raises(SystemExit):
         calyield.detector_offsets(tmp_path, "fast")
+
+
+def test_detector_samples_at_an_unmeasured_corner_fail(tmp_path):
+    folder = tmp_path / "slow_hot_low_sample_1"
+    folder.mkdir()
+    (folder / "run.log").write_text("trip_mv = 0.5\n")
+    with pytest.raises(SystemExit):
+        calyield.detector_offsets(tmp_path, "slow_hot_low")
 
 
 def result_line(trial, final, code=30, done=1, samples=SAMPLES):

@@ -9,7 +9,7 @@ import pytest
 from hoimux import spectrum
 from synthetic import codes, interleaved
 
-print("post-processing tests: figures of the whole and image benches")
+print("post-processing tests: figures of the whole, image and detector benches")
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "post.py"
 
@@ -37,8 +37,9 @@ def write_log(folder):
                                     "junction highz xdut.xclkbuf.xqcf 0.87 1.03 0.31\n")
 
 
-def run(folder, bench):
-    result = subprocess.run([sys.executable, str(POST), bench], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+def run(folder, bench, corner="typical"):
+    result = subprocess.run([sys.executable, str(POST), bench],
+                            env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner},
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -164,3 +165,20 @@ def test_budget_without_clock_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     code, figures, error = run(tmp_path, "budget")
     assert code != 0 and not figures
+
+
+def test_detector_offset_in_duty(tmp_path):
+    (tmp_path / "run.log").write_text("voff 0 cmp 1.1\nsa_gate_max_v = 0.74\ntrip_mv = -1.5\n")
+    code, figures, _ = run(tmp_path, "detector", "slow")
+    assert code == 0
+    assert figures == {"duty_per_mv_pct": 0.138, "offset_pct": pytest.approx(-0.207)}
+
+
+def test_detector_without_trip_point_or_corner_fails(tmp_path):
+    code, _, error = run(tmp_path, "detector")
+    assert code != 0 and "no run log" in error
+    (tmp_path / "run.log").write_text("trip point outside the bracket\n")
+    assert run(tmp_path, "detector")[0] != 0
+    (tmp_path / "run.log").write_text("trip_mv = 0.5\n")
+    code, _, error = run(tmp_path, "detector", "fast_hot_low")
+    assert code != 0 and "fast_hot_low" in error

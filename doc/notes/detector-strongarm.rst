@@ -183,6 +183,11 @@ equalizer within 0.001%, and ``detstart`` completes at every corner with the mar
 Results
 -------
 
+The percentages of this note refer the trip point to duty with the slope of the testbench's
+0.4 V sine (0.080% per mV). The clock at the quad moves 0.12 to 0.14% of duty per mV of its mean,
+so the detector offsets below are 1.5 to 1.7 times larger in the duty of the real clock, and half a
+trim step is 0.36 to 0.39 mV rather than 0.628 mV.
+
 The ``detector`` testbench bisects the trip point from a DC operating point, as before. It then
 runs one transient with two decisions and prints ``decision_ps``, the time from the falling edge of
 ``cal_clk`` at vdd/2 to ``cmp`` at 0.85 vdd, about 0.1 vdd below its high level. The first decision

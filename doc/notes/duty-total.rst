@@ -53,3 +53,10 @@ the 1.2 V domain from 0.28 to 0.40 and widens the divider and load resistors (se
 StrongARM). Over 30 samples at each corner the 3-sigma offset is 0.184, 0.252 and 0.254% (typical,
 slow, fast; ``detector``, schematic). With the 0.128% residual of the first cut the sum is 0.382%,
 under 0.6%. The sum of the whole sign-off run is given in the README.
+
+The percentages above refer the detector's trip point to duty with the slope of its testbench's
+sine (0.080% per mV), which reads about a third low. The ``detector`` testbench now refers it with
+the clock chain's duty per mV of the clock's mean at each corner (0.128, 0.138 and 0.122% at the
+typical, slow and fast corners, ``clockchain``, extracted core). Over the same 30 samples the
+3-sigma offset is 0.317, 0.291 and 0.404% (2.48, 2.11 and 3.31 mV), and the locked goal's sum is
+0.524% with the 0.120% residual of the present design.

@@ -26,14 +26,15 @@ described in `doc/architecture.rst`, the review of that plan in `doc/design_revi
 ## Results
 
 Every figure below comes from one `signoff run signoff/hoimux.toml` in the work tree on 2026-12-21,
-with the testbench named in the last column. The core (quad, cascodes, final followers and clock
-taps) is drawn and simulated from its extraction, and every other block from its schematic. Model
-figures come from the real-number model with the parameters of that corner's block runs. "Untrimmed"
-is the same run before the reset release, with the trim DAC at its reset code. On the transistors
-that record lies 3.0 to 6.2 ns after a 1 ns ramp of every supply and `iref`, before the circuit has
-settled, so its ENOB and image describe the start-up rather than the settled untrimmed part. The
-model starts settled. Where a row holds at several corners or clock offsets, the worst value is
-given.
+with the testbench named in the last column, except the detector offset and the clock chain's duty
+per mV of mean, which come from `signoff sim` runs of `detector` and `clockchain` at the three
+corners on the same day. The core (quad, cascodes, final followers and clock taps) is drawn and
+simulated from its extraction, and every other block from its schematic. Model figures come from the
+real-number model with the parameters of that corner's block runs. "Untrimmed" is the same run
+before the reset release, with the trim DAC at its reset code. On the transistors that record lies
+3.0 to 6.2 ns after a 1 ns ramp of every supply and `iref`, before the circuit has settled, so its
+ENOB and image describe the start-up rather than the settled untrimmed part. The model starts
+settled. Where a row holds at several corners or clock offsets, the worst value is given.
 
 The calibration logic loads its registers on the comparator's falling edge of `cal_clk`, and the
 comparator's decision reaches the trim pins through one select. The whole-circuit testbenches apply
@@ -47,8 +48,8 @@ slow corner, 0.75 and 0.30 ns at the typical and fast corners) and load `cmp` wi
 | ENOB at 937.5 MHz, per corner | at least 6.0 bit | slow / fast | 8.01 / 7.67 bit | | extracted core | `whole` |
 | Image at 5.3125 GHz below a 14.6875 GHz tone, clock offset -15, 0, +15 mV | at least 34 dB | worst: slow, +15 mV | 42.8 dB | 20.9 dB (slow, +15 mV), unsettled | extracted core | `image` |
 | Residual duty-cycle error, clock offset up to 15 mV | at most 0.6% | worst: typical, 0 mV | 0.120% | 1.77% (slow, +15 mV) | extracted core | `image` |
-| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.197 / 0.168 / 0.263% | | schematic | `detector` |
-| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.384%, met | | | `image`, `detector` |
+| Detector offset, 3 sigma over 30 mismatch samples | at most 0.6% | typical / slow / fast | 0.317 / 0.291 / 0.404% | | schematic | `detector` |
+| Residual plus detector offset (locked goal) | at most 0.6% | worst of each | 0.524%, met | | | `image`, `detector` |
 | Calibration settled after reset release | at most 20 ns | worst: slow, 0 mV | 19.0 ns | | extracted core | `image` |
 | Output swing at 937.5 MHz, full scale | at least 400 mVppd | slow | 478 mVppd | | extracted core | `whole` |
 | Power from every supply, output terminations included | at most 480 mW | typical | 376 mW | | extracted core | `whole` |
@@ -70,15 +71,22 @@ The project's own rows hold the plan's limits:
 | StrongARM input gates below `vdd` with `iref` absent | at least 0 V | 0.043 V (fast) | schematic | `detstart` |
 | Trim reach from the reset code, up and down | at least 3% | 3.31 and 3.42% (fast) | extracted core | `clockchain` |
 | Detector null against crossing null, +15 and -15 mV | within 0.05% | 0.0064 and 0.0066% | extracted core | `clockchain` |
+| Duty per mV of the clock's mean at the quad, typical / slow / fast | 0.122 to 0.128, 0.132 to 0.138, 0.116 to 0.122%/mV | 0.127 / 0.137 / 0.122%/mV | extracted core | `clockchain` |
 | The same over 30 mismatch samples, 3 sigma | within 0.15% | 0.215 and 0.222% (fast), not met | extracted core | `clocknull` |
 | Crossing-null code over 30 mismatch samples, 3 sigma | 0 to 63 | 1.9 to 61.5 (fast) | extracted core | `clocknull` |
 | Trim DAC bit weight error | within 0.5 LSB | 0.056 LSB | schematic | `trimbits` |
-| Residual plus root sum of squares of detector offset and null difference (goal) | at most 0.6% | 0.465%, met | | `image`, `detector`, `clocknull` |
+| Residual plus root sum of squares of detector offset and null difference (goal) | at most 0.6% | 0.581%, met | | `image`, `detector`, `clocknull` |
 | Model swing at the slow corner | at least 400 mVppd | 485 mVppd | model | `model` |
 | Comparator decision for half a step, `cmp` at `vdd`/2, slow; for a large input, fast | at most 670 ps; at least 210 ps | 661 ps; 219 ps | schematic | `decision` |
 | Routed delay to the pins from the falling edge, slow / the later of typical and fast | 1.15 / 0.75 ns | 1.039 / 0.674 ns | routed block | `flow` |
 | Routed delay to the pins from `cmp`, slow / the later of typical and fast | 0.45 / 0.30 ns | 0.420 / 0.283 ns | routed block | `flow` |
 | Routed load on `cmp` | at most 100 fF | 50.5 fF | routed block | `flow` |
+
+The `detector` testbench finds the detector's trip point in mV of the clock's mean (2.48, 2.11 and
+3.31 mV at 3 sigma at the typical, slow and fast corners) and refers it to duty with the clock
+chain's duty per mV of that mean at the same corner (0.128, 0.138 and 0.122%), because the
+calibration nulls the mean at the trip point. The rows `chain_slope_*` hold `clockchain` to those
+slopes.
 
 The same run prints the design review's figures. The whole-circuit testbenches print the latest trim
 edge after a falling edge of `cal_clk` at 1.16, 0.86 and 0.76 ns at the slow, typical and fast
@@ -95,7 +103,8 @@ and one more register on `cmp` in the logic (`logic`, 56 and 40 failures).
 (`doc/offsets.rst`, extracted core). `make calyield` runs the calibration through the model: with no
 detector offset the worst residual over clock offsets from -15 to +15 mV is 0.121, 0.170 and 0.113% at
 the typical, slow and fast corners, and 1000 of 1000 trials with drawn clock and detector offsets end
-within 0.6% of duty and settle within 20 ns at every corner (`doc/calyield.rst`).
+within 0.6% of duty (worst 0.425, 0.397 and 0.483%) and settle within 20 ns at every corner
+(`doc/calyield.rst`).
 
 ### Not met
 
@@ -112,6 +121,10 @@ Every row that the run misses is listed, with its figure, in `signoff/pending`, 
 - Design-review finding Z2: `cmp` drives the six trim selects directly, so a runt left in the
   comparator's output latch by a lost near-null decision could show a mixed code at the pins while
   it lasts. No fix was tried yet.
+- The `decision` testbench still sets its inputs with the slope of its sine stimulus, so its half
+  step (0.628 mV) is about 1.6 times the real one. The slow corner's half-step decision is then
+  expected to take about 33 ps more than the 661 ps printed, beyond the 670 ps that the flow's
+  constraint on `cmp` assumes. The testbench was not changed or rerun.
 - `detstart` shows the StrongARM outputs up to 34 mV above `vdd` with `vdd` ramped first, where the
   note on the overshoot of sg13_lv gates recorded 0.3 mV; the figure gates nothing and was not
   traced further.
