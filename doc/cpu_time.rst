@@ -94,9 +94,9 @@ testbench runs once at each corner, about 35 s each. The ``model`` testbench run
 its block runs, and the ``logic`` testbench takes about 1.3 to 1.9 min with its new cases. The
 ``flow`` testbench routes a larger block, in 4.5 to 6.5 min of wall time on its two threads.
 
-``.ci/run`` in a fresh clone with an empty HOME, with nothing else running, took 16 min 19 s of wall
-time and 97.4 min of CPU (5796 s user and 50 s system) on this machine on 2026-12-21, eight
-simulations at a time. The CPU figure covers every run of CI, so at 1.8 times it is about 175
+``.ci/run`` in a fresh clone with an empty HOME, with nothing else running, took 17 min 23 s of wall
+time and 103.0 min of CPU (6146 s user and 33 s system) on this machine on 2026-12-21, eight
+simulations at a time. The CPU figure covers every run of CI, so at 1.8 times it is about 185
 minutes, inside the 200 minutes that CI can spend at the slower speed on two cores. Before the
 re-timing two runs took 131 and 152 min of CPU.
 

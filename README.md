@@ -129,8 +129,8 @@ Every row that the run misses is listed, with its figure, in `signoff/pending`, 
   note on the overshoot of sg13_lv gates recorded 0.3 mV; the figure gates nothing and was not
   traced further.
 
-`.ci/run` in a fresh clone took 16 min of wall time and 97 min of CPU on the 8-core development
-machine (`doc/cpu_time.rst`), about 175 min at the slower CI machine's speed.
+`.ci/run` in a fresh clone took 17 min of wall time and 103 min of CPU on the 8-core development
+machine (`doc/cpu_time.rst`), about 185 min at the slower CI machine's speed.
 
 `doc/crossed_corners.rst` records each block's shortest testbenches at six crossed corners of the
 specification's ranges. `doc/sweep.rst` and `doc/calyield.rst` record the model over every bin of the
